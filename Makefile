@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# Makefile   rigpipe6 build, converter run and checks
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := sha_core sha_ota mdac_bank mdac_ota comparator ladder bias clkgen
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG   := signoff/rigpipe6.toml
+
+# ---------------------------------------------------------------- default
+.PHONY: all
+all: converter
+
+# ---------------------------------------------------------------- netlists
+.PHONY: netlists
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ---------------------------------------------------------------- logic
+build/cosim/rsd_cosim.vvp: rtl/rsd_logic.sv rtl/rsd_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+.PHONY: cosim
+cosim: build/cosim/rsd_cosim.vvp
+
+CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+TYPICAL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+build/gates/rsd_logic.spice: rtl/rsd_logic.sv flow/synth.ys tools/gates_to_spice.py
+	@mkdir -p build/gates
+	ln -sf $(TYPICAL_LIB) build/gates/typical.lib
+	TMPDIR=/tmp yosys -q -s flow/synth.ys -l build/gates/synth.log > /dev/null
+	python3 tools/gates_to_spice.py build/gates/rsd_logic.v $(CELLS_SPICE) $@
+
+.PHONY: gates
+gates: build/gates/rsd_logic.spice
+
+build/gates/kit_cells.spice:
+	@mkdir -p build/gates
+	echo ".include $(CELLS_SPICE)" > $@
+
+# ---------------------------------------------------------------- build all
+.PHONY: build
+build: netlists cosim gates build/gates/kit_cells.spice
+
+# ---------------------------------------------------------------- converter run
+# Runs the ramp at the typical corner and prints its codes and errors.
+.PHONY: converter
+converter: build
+	signoff sim $(CONFIG) ramp --corner tt
+	SIGNOFF_VDD=1.8 python3 benches/figures.py ramp --list \
+	  --data build/signoff/rigpipe6.sim.ramp/spec/ramp/tt/ramp.dat
+
+# ---------------------------------------------------------------- checks
+.PHONY: test unit signoff
+test: build unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: build
+	@cat signoff/pending
+	signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+.PHONY: clean
+clean:
+	rm -rf build

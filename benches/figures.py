@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# figures.py   figures of the converter benches from their data
+# ----------------------------------------------------------------------------
+"""Reads the table a bench wrote with wrdata and prints its figures as
+'name = value' lines.  Exits non-zero, printing no figure, when the data
+cannot give one."""
+
+import argparse
+import math
+import os
+import sys
+
+FULL_SCALE = 1.0          # V differential
+BITS = 6
+CODES = 1 << BITS
+LSB = FULL_SCALE / CODES
+SAMPLE_DELAY = 0.3e-9     # shared switch opens after the clock edge
+READ_DELAY = 50e-9        # code register settles well before this
+LATENCY_EDGES = 2         # a sample at edge k is read after edge k+2
+
+
+class DataError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- reading
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise DataError("no data file %s" % path)
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise DataError("%s has no vector names" % path)
+        columns = {name: [] for name in header}
+        for number, line in enumerate(handle, start=2):
+            words = line.split()
+            if len(words) != len(header):
+                raise DataError("%s line %d has %d values, not %d" % (path, number, len(words), len(header)))
+            try:
+                values = [float(w) for w in words]
+            except ValueError:
+                raise DataError("%s line %d is not numeric" % (path, number))
+            for name, value in zip(header, values):
+                columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise DataError("%s holds no samples" % path)
+    return columns
+
+
+def value_at(times, values, t):
+    """Linear interpolation; a time outside the record is an error."""
+    if t < times[0] or t > times[-1]:
+        raise DataError("time %.4g s is outside the record" % t)
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= t:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    share = (t - times[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def clock_edges(times, clock, threshold):
+    """Times of every crossing of threshold, rising and falling."""
+    edges = []
+    for i in range(1, len(times)):
+        a, b = clock[i - 1] - threshold, clock[i] - threshold
+        if (a < 0 <= b) or (a >= 0 > b):
+            share = a / (a - b)
+            edges.append(times[i - 1] + share * (times[i] - times[i - 1]))
+    return edges
+
+
+def ideal_code(vid):
+    return min(max(int(math.floor(CODES * (vid + FULL_SCALE / 2) / FULL_SCALE)), 0), CODES - 1)
+
+
+def read_code(columns, t, high):
+    bits = ["code%d" % b for b in range(BITS - 1, -1, -1)]
+    code = 0
+    for name in bits:
+        if name not in columns:
+            raise DataError("no vector %s" % name)
+        code = 2 * code + (1 if value_at(columns["time"], columns[name], t) > high / 2 else 0)
+    return code
+
+
+# ---------------------------------------------------------------- ramp
+def ramp_samples(columns, first_edge, samples, vdd):
+    """(input, ideal code, converter code) of each ramp sample."""
+    for name in ("clk", "vid", "valid"):
+        if name not in columns:
+            raise DataError("no vector %s" % name)
+    times = columns["time"]
+    edges = clock_edges(times, columns["clk"], vdd / 2)
+    rows = []
+    for k in range(samples):
+        sample_edge = first_edge + k
+        read_edge = sample_edge + LATENCY_EDGES
+        if read_edge >= len(edges):
+            raise DataError("record ends before the code of sample %d" % k)
+        read_time = edges[read_edge] + READ_DELAY
+        if value_at(times, columns["valid"], read_time) < vdd / 2:
+            raise DataError("valid is low for sample %d" % k)
+        vid = value_at(times, columns["vid"], edges[sample_edge] + SAMPLE_DELAY)
+        rows.append((vid, ideal_code(vid), read_code(columns, read_time, vdd)))
+    return rows
+
+
+def ramp_errors(columns, first_edge, samples, vdd):
+    """Code error of each ramp sample against an ideal quantizer, in LSB."""
+    return [code - ideal for _, ideal, code in ramp_samples(columns, first_edge, samples, vdd)]
+
+
+def ramp_figures(columns, first_edge, samples, vdd):
+    errors = ramp_errors(columns, first_edge, samples, vdd)
+    worst = max(range(len(errors)), key=lambda i: abs(errors[i]))
+    return {"max_error_lsb": abs(errors[worst]), "worst_sample": worst,
+            "codes_off": sum(1 for e in errors if e != 0)}
+
+
+# ---------------------------------------------------------------- wake-up
+MIN_GOOD_CODES = 8
+
+
+def crossings(times, values, threshold, rising):
+    found = []
+    for i in range(1, len(times)):
+        a, b = values[i - 1] - threshold, values[i] - threshold
+        if (rising and a < 0 <= b) or (not rising and a >= 0 > b):
+            share = a / (a - b)
+            found.append(times[i - 1] + share * (times[i] - times[i - 1]))
+    return found
+
+
+def wake_figures(columns, vdd):
+    """Enable to the first valid code; every valid code must be within 1 LSB."""
+    for name in ("clk", "en", "vid", "valid"):
+        if name not in columns:
+            raise DataError("no vector %s" % name)
+    times = columns["time"]
+    enables = crossings(times, columns["en"], vdd / 2, rising=True)
+    if len(enables) != 1:
+        raise DataError("en rises %d times, not once" % len(enables))
+    valid_rises = crossings(times, columns["valid"], vdd / 2, rising=True)
+    valid_falls = crossings(times, columns["valid"], vdd / 2, rising=False)
+    if not valid_rises:
+        raise DataError("valid never rises")
+    if len(valid_rises) > 1 or [t for t in valid_falls if t > valid_rises[0]]:
+        raise DataError("valid falls again after it rose")
+    if valid_rises[0] < enables[0]:
+        raise DataError("valid rises before en")
+
+    edges = clock_edges(times, columns["clk"], vdd / 2)
+    worst, good = 0, 0
+    for k in range(LATENCY_EDGES, len(edges)):
+        read_time = edges[k] + READ_DELAY
+        if read_time > times[-1]:
+            break
+        if value_at(times, columns["valid"], read_time) < vdd / 2:
+            continue
+        vid = value_at(times, columns["vid"], edges[k - LATENCY_EDGES] + SAMPLE_DELAY)
+        error = read_code(columns, read_time, vdd) - ideal_code(vid)
+        worst = max(worst, abs(error))
+        good += 1
+    if good < MIN_GOOD_CODES:
+        raise DataError("only %d valid codes in the record" % good)
+    if worst > 1:
+        raise DataError("a valid code is %d LSB off" % worst)
+    return {"wake_ns": round((valid_rises[0] - enables[0]) * 1e9, 2),
+            "valid_codes": good, "max_error_lsb": worst}
+
+
+# ---------------------------------------------------------------- command line
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("figure", choices=["ramp", "wake"])
+    parser.add_argument("--data", default=None)
+    parser.add_argument("--first-edge", type=int, default=8)
+    parser.add_argument("--samples", type=int, default=64)
+    parser.add_argument("--list", action="store_true", help="print every ramp sample first")
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.stderr.write("figures: SIGNOFF_VDD is not set\n")
+        return 2
+    try:
+        if args.figure == "ramp":
+            columns = read_table(args.data or os.path.join(folder, "ramp.dat"))
+            if args.list:
+                print("sample   vid (V)  ideal  code  error")
+                rows = ramp_samples(columns, args.first_edge, args.samples, vdd)
+                for k, (vid, ideal, code) in enumerate(rows):
+                    print("%6d  %8.4f  %5d  %4d  %5d" % (k, vid, ideal, code, code - ideal))
+            result = ramp_figures(columns, args.first_edge, args.samples, vdd)
+        else:
+            columns = read_table(args.data or os.path.join(folder, "wake.dat"))
+            result = wake_figures(columns, vdd)
+    except DataError as error:
+        sys.stderr.write("figures: %s\n" % error)
+        return 1
+    for name, value in result.items():
+        print("%s = %s" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* sha.sp   double-sampled S&H, core and OTA
+* ----------------------------------------------------------------------------
+.subckt sha vdd vss vinp vinn vsum shp shn ib tap16 pa pb ps_bst pa_bp_bst pb_bp_bst
++ ha hb ha_bst hb_bst run
+xcore vdd vss vinp vinn vsum sum_p sum_n shp shn pa pb ps_bst pa_bp_bst pb_bp_bst
++ ha hb ha_bst hb_bst sha_core
+xota vdd vss sum_p sum_n shp shn ib tap16 pa pb run sha_ota
+.ends sha
