@@ -73,3 +73,9 @@ signoff: build
 .PHONY: clean
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- recorded runs
+# Leakage of each block at ff_hot, recorded in doc/leakage.rst
+.PHONY: leakage
+leakage: build
+	signoff sim $(CONFIG) leakage --corner ff_hot

@@ -44,18 +44,19 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk en
 + adc_core
 
 * inputs at the sampling instants, outputs at the end of each hold
-.meas tran in_b1 find v(vinp, vinn) at={e8 + 0.3n}
-.meas tran in_a1 find v(vinp, vinn) at={e8 + half + 0.3n}
-.meas tran in_b2 find v(vinp, vinn) at={e8 + 2 * half + 0.3n}
-.meas tran in_a2 find v(vinp, vinn) at={e8 + 3 * half + 0.3n}
-.meas tran out_b1 find v(xdut.shp, xdut.shn) at={e8 + 2 * half - 1n}
-.meas tran out_a1 find v(xdut.shp, xdut.shn) at={e8 + 3 * half - 1n}
-.meas tran out_b2 find v(xdut.shp, xdut.shn) at={e8 + 4 * half - 1n}
-.meas tran out_a2 find v(xdut.shp, xdut.shn) at={e8 + 5 * half - 1n}
+* A sample taken at edge n is held until edge n+1.
+.meas tran in_b1 find par('v(vinp) - v(vinn)') at={e8 + 0.3n}
+.meas tran in_a1 find par('v(vinp) - v(vinn)') at={e8 + half + 0.3n}
+.meas tran in_b2 find par('v(vinp) - v(vinn)') at={e8 + 2 * half + 0.3n}
+.meas tran in_a2 find par('v(vinp) - v(vinn)') at={e8 + 3 * half + 0.3n}
+.meas tran out_b1 find par('v(xdut.shp) - v(xdut.shn)') at={e8 + half - 1n}
+.meas tran out_a1 find par('v(xdut.shp) - v(xdut.shn)') at={e8 + 2 * half - 1n}
+.meas tran out_b2 find par('v(xdut.shp) - v(xdut.shn)') at={e8 + 3 * half - 1n}
+.meas tran out_a2 find par('v(xdut.shp) - v(xdut.shn)') at={e8 + 4 * half - 1n}
 
 * KLU runs this size of circuit about 1.6 times faster than the default solver
 .options klu
-.tran 2n {e8 + 5 * half + 2n}
+.tran 2n {e8 + 4 * half + 2n}
 * figures
 .meas tran gain_a       param='(out_a2 - out_a1) / (in_a2 - in_a1)'
 .meas tran gain_b       param='(out_b2 - out_b1) / (in_b2 - in_b1)'

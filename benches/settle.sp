@@ -46,9 +46,9 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk en
 + c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 s1 s2 s3 s4 s5 s6 s7 clk_dig ch rdy
 + adc_core
 
-.meas tran out_read  find v(xdut.shp, xdut.shn) at={f_last + half}
-.meas tran out_final find v(xdut.shp, xdut.shn) at={f_last + 2u}
-.meas tran out_prev  find v(xdut.shp, xdut.shn) at={f_last + 0.2n}
+.meas tran out_read  find par('v(xdut.shp) - v(xdut.shn)') at={f_last + half}
+.meas tran out_final find par('v(xdut.shp) - v(xdut.shn)') at={f_last + 2u}
+.meas tran out_prev  find par('v(xdut.shp) - v(xdut.shn)') at={f_last + 0.2n}
 .meas tran cm_read   find par('(v(xdut.shp) + v(xdut.shn)) / 2 - v(xdut.t16)') at={f_last + half}
 
 * KLU runs this size of circuit about 1.6 times faster than the default solver

@@ -74,3 +74,13 @@ nfet, decoupled with 1.6 pF. It spans 1.00 to 1.25 V over the corners.
 
 A pfet of W = 0.42 um and L = 20 um fails the model's parameter check at ss (negative
 Pclm). The start-up pull-up is L = 8 um.
+
+10. vsum collapsed under the boosters
+====================================
+
+In the whole converter vsum sat at 0.87 to 0.94 V instead of 1.1 V (analog core with a
+slow input ramp, tt). The nine boosters in clkgen stack their capacitors on vsum and draw
+about 12 uA from it on average, while the bias fed vsum from a 15 uA branch through a
+resistor into a diode, so the diode starved. The branch now carries eight units (about
+80 uA at tt) with the resistor and diode scaled to keep the level, and vsum holds 1.08 to
+1.10 V in the same run.

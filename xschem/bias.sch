@@ -101,29 +101,29 @@ C {lab_pin.sym} 2500 220 0 0 {name=l_O2_1 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2540 190 0 1 {name=l_O2_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 220 0 1 {name=l_O2_3 sig_type=std_logic lab=vdd}
 T {one unit, 10 uA at tt to the MDAC OTA, L=2 for output resistance} 2560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=V1 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=V1 L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l_V1_0 sig_type=std_logic lab=vsum}
 C {lab_pin.sym} -20 440 0 0 {name=l_V1_1 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 20 410 0 1 {name=l_V1_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 440 0 1 {name=l_V1_3 sig_type=std_logic lab=vdd}
-T {with XV2, 1.5 units into the vsum stack} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 440 0 0 {name=V2 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {with XV2, 8 units into the vsum stack, well above the 12 uA the boosters draw} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 440 0 0 {name=V2 L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 470 0 1 {name=l_V2_0 sig_type=std_logic lab=vsum}
 C {lab_pin.sym} 340 440 0 0 {name=l_V2_1 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 380 410 0 1 {name=l_V2_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 440 0 1 {name=l_V2_3 sig_type=std_logic lab=vdd}
-T {with XV2, 1.5 units into the vsum stack} 400 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 440 0 0 {name=V3 W=0.35 L=24 mult=1 model=res_high_po spiceprefix=X}
+T {with XV1, 8 units into the vsum stack, well above the 12 uA the boosters draw} 400 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 440 0 0 {name=V3 W=0.35 L=4.5 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 720 410 0 1 {name=l_V3_0 sig_type=std_logic lab=vsum}
 C {lab_pin.sym} 720 470 0 1 {name=l_V3_1 sig_type=std_logic lab=vref2}
 C {lab_pin.sym} 700 440 0 0 {name=l_V3_2 sig_type=std_logic lab=vss}
-T {about 0.45 V of tail headroom for the OTA input pairs at tt} 760 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=V4 L=1 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {scaled with the current, about 0.45 V of tail headroom for the OTA input pairs at tt} 760 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=V4 L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 410 0 1 {name=l_V4_0 sig_type=std_logic lab=vref2}
 C {lab_pin.sym} 1060 440 0 0 {name=l_V4_1 sig_type=std_logic lab=vref2}
 C {lab_pin.sym} 1100 470 0 1 {name=l_V4_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 440 0 1 {name=l_V4_3 sig_type=std_logic lab=vss}
-T {input-pair diode, tracks the OTA input Vgs over corners} 1120 480 0 0 0.2 0.2 {}
+T {scaled with the current, input-pair diode, tracks the OTA input Vgs over corners} 1120 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=V5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 410 0 1 {name=l_V5_0 sig_type=std_logic lab=vsum}
 C {lab_pin.sym} 1420 440 0 0 {name=l_V5_1 sig_type=std_logic lab=enb}
