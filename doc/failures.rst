@@ -84,3 +84,51 @@ about 12 uA from it on average, while the bias fed vsum from a 15 uA branch thro
 resistor into a diode, so the diode starved. The branch now carries eight units (about
 80 uA at tt) with the resistor and diode scaled to keep the level, and vsum holds 1.08 to
 1.10 V in the same run.
+
+11. Enable latch with shared stack nodes
+========================================
+
+The input and keeper tristates of one enable-latch output shared their series-stack node
+names, so the master latch never updated and the phases kept running in power-down
+(76 uA, clkgen design run). Each tristate now has its own internal nodes, and clkgen draws
+0.11 to 0.16 uA in power-down (clkgen bench, every corner).
+
+12. Shared-switch booster recharge
+==================================
+
+ps_bst is low for only about 3.7 ns per half period. A W = 2 um precharge pfet could not
+restore its booster capacitor, and the boost fell to 1.0 V at tt. That booster's
+precharge pfet is W = 8 um, and every boosted line reaches vsum plus 1.45 to 1.71 V over
+the corners (clkgen bench).
+
+13. Booster bottom plate below ground
+=====================================
+
+Releasing the booster's bottom-plate pull-down as the pass pfet turned on let the line
+draw its first charge from the floating plate. The plate fell to -0.54 V and one nfet saw
+2.47 V at ff_hot. The pull-down is now released by a slow (L = 2 um) drive, which gives
+-0.19 V and 2.10 V. Lifting the plate from vsum instead made the top plate run ahead of
+the line and was dropped.
+
+14. Unequal rise and fall in a delay cell
+=========================================
+
+A delay cell of one weak stage and a restoring inverter had 0.69 ns and 0.94 ns for its
+two edges at ss_cold, which over five cells would have overlapped the +3.2 ns and +4 ns
+events. Each cell has two weak stages, so the two edges see the same delay.
+
+15. OTA bias slower than the bias block
+=======================================
+
+With ib present, the folding-source gate line of each OTA (about 11 pF, pulled to vdd in
+power-down) took about 700 ns at tt to come down on 10 uA. A pull-down while run is low
+shortens it, but the output common mode is still 17 to 84 mV off tap 16 150 ns after run
+rises (OTA wake transients, every corner). This stays open.
+
+16. CMFB hold in the dead zone
+==============================
+
+At ss_cold the CMFB bias level is about 0.78 V, where neither the static nfet hold nor
+the output gates conduct, so the output sat 300 mV high before run rose. A booster that
+runs from the first ib current until run rises now drives the hold switches, and the
+error before run is -0.2 to -4 mV.

@@ -1,0 +1,66 @@
+======================
+rigpipe6 clock phases
+======================
+
+clkgen starts one full-rate sequence on every edge of ``clk`` (R rising, F falling, half
+period 90.9 ns). Channel A tracks while ``clk`` is high and channel B while it is low. The
+late events are self-timed from the comparator clock by MOS delay chains, never placed at
+mid-phase. Plain phases swing from 0 to vdd, and ``_bst`` phases from 0 to about vsum plus
+vdd, so an nfet whose source sits at vsum gets a gate drive of about vdd.
+
+1. Phase table
+==============
+
+The table gives the planned window of each phase. The clkgen bench prints the measured
+time of every event and its margin to the next edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - High during
+     - Drives
+   * - pa
+     - R+4 to F+2.5 ns
+     - S&H channel A input switches, MDAC bank 1 sampling, CMFB phase cma
+   * - pb
+     - F+4 to R+2.5 ns
+     - S&H channel B input switches, MDAC bank 2 sampling, bank 1 amplify, CMFB phase cmb
+   * - ps_bst
+     - e+4 to e'+0.3 ns, every edge
+     - S&H shared full-rate bottom-plate switch, whose opening sets every sampling instant
+   * - pa_bp_bst, pb_bp_bst
+     - R+4 to F+1.5, F+4 to R+1.5 ns
+     - S&H channel bottom-plate switches
+   * - ha/ha_bst, hb/hb_bst
+     - F+4 to R+3.2, R+4 to F+3.2 ns
+     - S&H hold switches, output side and summing side
+   * - m1_sum_bst, m2_sum_bst
+     - R+4 to F+0.3, F+4 to R+0.3 ns
+     - MDAC summing node to vsum while sampling
+   * - m1_amp_bst, m2_amp_bst
+     - F+4 to R+2.5, R+4 to F+2.5 ns
+     - MDAC summing node to the OTA input while amplifying
+   * - cmp
+     - e+0.8 to e+12 ns
+     - comparator clock of both flashes
+   * - l1, l2
+     - F to F+10, R to R+10 ns
+     - decision latch of each MDAC bank, transparent
+   * - clk_dig
+     - rises at e+10 ns
+     - logic clock
+   * - ch, run
+     - clk level; registered en and rdy
+     - channel of the stage-1 decision; CMFB run or hold
+
+2. Measured events
+==================
+
+The clkgen bench at tt places the shared-switch opening at +0.80 ns, the comparator clock
+at +1.74 ns, the channel bottom-plate opening at +2.39 ns, the input switches at +3.48 ns
+and the end of the hold at +4.18 ns. Every rise of the next phase comes at +5.2 to +5.6 ns.
+At ss_cold the same events come at +1.18, +2.58, +3.60, +5.24 and +6.35 ns. The late events
+(latch close, clk_dig, comparator reset) stay 69 ns or more ahead of the next edge at every
+corner and at 49 % and 51 % duty, so the order holds everywhere. These figures come from
+``signoff sim signoff/rigpipe6.toml clkgen`` at each corner.
