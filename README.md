@@ -8,8 +8,9 @@ bottom-plate switch sets every sampling instant, so the channels are insensitive
 skew. A 4-bit RSD flash, a double-sampled gain-of-8 MDAC and a 3-bit flash follow, and the
 RSD correction is synthesisable SystemVerilog.
 
-This release is the first cut of the whole converter in transistors at the typical corner.
-Every analog block is a schematic. Nothing is drawn yet.
+This release is the first cut of the whole converter in transistors. Every analog block is a
+schematic and nothing is drawn yet. The converter runs whole at every corner, but its codes
+are not yet within 1 LSB, so the main row stays open (section 3).
 
 ## 1. Block diagram
 
@@ -38,7 +39,35 @@ The top cell `adc_top` (`spice/adc_top.sp`) has the following ports.
 
 ## 3. Results
 
-RESULTS_TABLE
+All figures below come from the whole `signoff run signoff/rigpipe6.toml` of this release
+(schematic netlists, no layout, kit models at the four locked corners). The worst corner is
+given unless the row names one. That run took 35 minutes on 8 cores (267 CPU minutes).
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| `ramp_tt`: 64-sample ramp, worst code error at tt | <= 1 LSB | 9 LSB | missed, pending |
+| `ramp`: the same at every corner | <= 1 LSB | 8 to 9 LSB | missed, pending (S&H not drawn) |
+| `settle`: S&H error at +91 ns, 164 mV step | <= 4 mV | 0.083 mV (ss_cold) | met on the schematic |
+| `gain_mismatch`: channel gain mismatch, mean +- 3 sigma, 30 samples | +-1.0 % | 13.9 % | missed, pending |
+| `wake`: enable to first good code, codes 1 and 55 | <= 1000 ns | no figure, valid codes 6 to 8 LSB off | missed, pending |
+| `pdown`: power-down current at ff_hot | <= 5 uA | 0.22 uA | met |
+| `power`: 11 MS/s, 500 kHz full-scale sine, tt | <= 3.0 mW | 1.26 mW | met |
+| `sha_pm`, `sha_cm_pm`: S&H loop phase margin, DM and CM | >= 60, >= 45 deg | 71.8, 85.0 deg | met |
+| `mdac_pm`, `mdac_cm_pm`: MDAC loop phase margin, DM and CM | >= 60, >= 45 deg | 81.3, 81.1 deg | met |
+| `bias_start`: enable to every bias current within 2 % | <= 1000 ns | 136 ns (ss_cold) | met |
+| `bias_ramp`: current after a slow supply ramp over current after enable | 0.98 to 1.02 | 1.00 | met |
+| `sha_ota_offset` (own row), 3 sigma, 30 samples at tt | <= 3 mV | 2.63 mV | met |
+| `mdac_ota_offset` (own row), 3 sigma, 30 samples at tt | <= 5 mV | 4.02 mV | met |
+| `comparator_offset` (own row), 3 sigma, 30 samples at tt | <= 12 mV | 10.1 mV | met |
+| `clkgen_margin` (own row), late events to the next edge, 49 to 51 % duty | >= 45.45 ns | 67.5 ns | met |
+| `clkgen_order` (own row), event order at both edges | 1 | 1 | met |
+| model, logic bench, reset test and flow rows | | not built | pending |
+
+The planted fault `no_bias_startup` is caught: it fails `bias_start`. The settle bench
+also prints the OTA output common mode minus tap 16, which is 44 to 144 mV over the
+corners and is the main reason for the missed ramp. `doc/failures.rst` records it with
+every other design failure, and `doc/leakage.rst` gives the power-down current of each
+block.
 
 ## 4. Using it
 
@@ -68,3 +97,24 @@ Both start from a fresh clone. `.ci/run` installs the packages that the checks u
 | `tests/` | tests of the figure script, planted faults |
 | `tools/` | schematic drafting aid and the gate-netlist converter |
 | `doc/` | design review table and design notes |
+
+## 6. Run times
+
+The whole `signoff run` took 35 minutes on 8 cores (267 CPU minutes) in the run of
+section 3. The table gives the time of one run of each bench at ss_hot (the mismatch
+benches at tt, the power benches at their own corner), taken from the write times of
+each run's deck and log in that run. ngspice runs on one thread, so the time of a run is
+its CPU time.
+
+| Bench | Runs in the whole sign-off | Time of one run |
+|---|---|---|
+| ramp | 4 | 1196 s |
+| wake | 8 | 421 s |
+| power | 1 (tt) | 418 s |
+| settle | 4 | 173 s |
+| clkgen | 12 | 154 s |
+| gain | 30 (tt) | 111 s |
+| pdown | 1 (ff_hot) | 76 s |
+| startup | 4, and 4 more for the planted fault | 41 s |
+| cmp_offset | 30 (tt) | 33 s |
+| sha_loop, mdac_loop, ota_offset | 4, 4, 30 | about 1 s |
