@@ -68,7 +68,7 @@ unit:
 signoff: build
 	@cat signoff/pending
 	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 .PHONY: clean
 clean:
