@@ -10,7 +10,8 @@ xcore vdd vss vinp vinn vrefp vrefn vcm clk en
 + adc_core
 
 * logic inputs, most significant first
-* The bridges see the comparators' full-swing outputs and add 10 ps each.
+* The input bridges switch at half the supply with no unknown band, because
+* Icarus counts 0 to X and X to 1 as two rising edges of clk_dig.
 alogic_in [clk_dig en rdy ch c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1
 + s7 s6 s5 s4 s3 s2 s1]
 + [d_clk_dig d_en d_rdy d_ch d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5
@@ -20,6 +21,6 @@ alogic [d_clk_dig d_en d_rdy d_ch d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d
 + [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_code_ch d_valid] rsd_cosim
 alogic_out [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_code_ch d_valid]
 + [code5 code4 code3 code2 code1 code0 code_ch valid] logic_out
-.model logic_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .ends adc_top

@@ -2,8 +2,11 @@
 * sha.sp   double-sampled S&H, core and OTA
 * ----------------------------------------------------------------------------
 .subckt sha vdd vss vinp vinn vsum shp shn ib tap16 pa pb ps_bst pa_bp_bst pb_bp_bst
-+ ha hb ha_bst hb_bst run
++ ha hb ha_bst hb_bst cma cmb run
 xcore vdd vss vinp vinn vsum sum_p sum_n shp shn pa pb ps_bst pa_bp_bst pb_bp_bst
 + ha hb ha_bst hb_bst sha_core
-xota vdd vss sum_p sum_n shp shn ib tap16 pa pb run sha_ota
+
+* The CMFB phases end before the comparator clock rises, so the refresh
+* capacitors never leave with charge from the flash kickback.
+xota vdd vss sum_p sum_n shp shn ib tap16 cma cmb run sha_ota
 .ends sha

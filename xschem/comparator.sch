@@ -36,30 +36,30 @@ C {lab_pin.sym} 1420 0 0 0 {name=l_M4_1 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 1460 30 0 1 {name=l_M4_2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1460 0 0 1 {name=l_M4_3 sig_type=std_logic lab=vss}
 T {reference pair, same as the signal pair so every threshold is exact} 1480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=D1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=D1 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l_D1_0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1780 0 0 0 {name=l_D1_1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1820 30 0 1 {name=l_D1_2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1820 0 0 1 {name=l_D1_3 sig_type=std_logic lab=vss}
-T {channel empties as clk rises, cancels part of the tail kickback} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=D2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {kickback neutraliser, half the input device area so the gate charge cancels at the clock edge} 1840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=D2 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 1 {name=l_D2_0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2140 0 0 0 {name=l_D2_1 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2180 30 0 1 {name=l_D2_2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2180 0 0 1 {name=l_D2_3 sig_type=std_logic lab=vss}
-T {channel empties as clk rises, cancels part of the tail kickback} 2200 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=D3 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {kickback neutraliser, half the input device area so the gate charge cancels at the clock edge} 2200 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=D3 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 1 {name=l_D3_0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2500 0 0 0 {name=l_D3_1 sig_type=std_logic lab=refp}
 C {lab_pin.sym} 2540 30 0 1 {name=l_D3_2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2540 0 0 1 {name=l_D3_3 sig_type=std_logic lab=vss}
-T {channel empties as clk rises, cancels part of the tail kickback} 2560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=D4 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {kickback neutraliser, half the input device area so the gate charge cancels at the clock edge} 2560 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=D4 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l_D4_0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -20 220 0 0 {name=l_D4_1 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 20 250 0 1 {name=l_D4_2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 220 0 1 {name=l_D4_3 sig_type=std_logic lab=vss}
-T {channel empties as clk rises, cancels part of the tail kickback} 40 260 0 0 0.2 0.2 {}
+T {kickback neutraliser, half the input device area so the gate charge cancels at the clock edge} 40 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=M5 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 190 0 1 {name=l_M5_0 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 340 220 0 0 {name=l_M5_1 sig_type=std_logic lab=dn0}
