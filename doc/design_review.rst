@@ -133,3 +133,52 @@ by a second reading of the plan.
        project's own rows at 12, 3 and 5 mV (3 sigma). The model is to take the
        measured offsets when it is built.
      - ``cmp_offset`` and ``ota_offset`` rows in ``signoff/rigpipe6.toml``.
+
+2. Review of the changes for the first working ramp
+===================================================
+
+The changes recorded as failure notes 17 to 21 (the OTA input reset, the CMFB release and
+phases, the comparator neutralisers and clock driver, the logic bridges) were given with
+the specification and the plan to one reviewer who had no part in them. The reviewer
+read the netlists and ran copies of the ``gain`` deck (whole analog core, nominal, no
+mismatch) at ss_cold, ss_hot and ff_hot, and a 300-sample mismatch run of the bias
+detector. The table lists what the review found and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - At ss_cold the gap between one hold and the next is 0.30 to 0.36 ns on the
+       ``hb`` to ``ha`` swap. The NOR output peaks at 0.65 to 0.78 V and the input reset
+       never conducts, so 17.6 mV of kick stays on the OTA inputs. Channel A gain is
+       1.049 against 1.000 for channel B. Even a full pulse gives the nfet at most
+       0.76 V of gate drive at the summing node.
+     - serious
+     - Not fixed in this change. The reset needs boosted nfets and a phase of its own
+       from ``clkgen``, with a window of at least 1.5 ns at ss_cold.
+     - ``ramp`` at ss_cold (listed in ``signoff/pending``). The ``gain`` row runs its
+       mismatch samples at tt only.
+   * - 21
+     - While the CMFB hold lasts, the OTA outputs are clamped onto ladder tap 16 and
+       push their start-up current into it. At ff_hot tap 16 rises to 1.46 V before the
+       release, and the sense capacitors keep that level. The S&H output common mode is
+       383 to 399 mV above tap 16 at 150 to 250 ns and 13 mV above it at the eighth
+       edge.
+     - serious
+     - Not fixed in this change. The clamp must go to a level that can take the
+       start-up current, or the folding sources must stay off until ``cmref`` settles.
+     - ``wake`` at every corner (listed in ``signoff/pending`` where it misses).
+   * - 22
+     - The CMFB phases came from the boosted ``m1_sum_bst`` and ``m2_sum_bst``, which
+       reach 3.13 V at ff_hot, and drove ordinary logic gates. Their nfets saw about
+       3.1 V from gate to source for half of every period.
+     - serious
+     - ``clkgen`` now brings out ``cma`` and ``cmb``, the unboosted inputs of those two
+       boosters, with the same edges one gate earlier.
+     - Reading of the ``clkgen`` and OTA netlists.

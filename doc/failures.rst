@@ -46,7 +46,7 @@ With 0.2 pF on each tap, the falling tail coupled through the input pairs and mo
 by 30 mV, so the m = 13 threshold was 35 mV off. The taps now carry 0.8 pF each, and
 small clock-driven nfet capacitors on each input cancel part of the kick. The threshold
 error is within 3 mV at every corner (cmp_offset bench), and the tap kick is still
-11 to 13 mV against a 3 mV target, which stays open.
+11 to 13 mV against a 3 mV target, which stays open. Entry 20 resizes the capacitors.
 
 6. Comparator input pair with clocked switches above it
 =======================================================
@@ -123,7 +123,7 @@ events. Each cell has two weak stages, so the two edges see the same delay.
 With ib present, the folding-source gate line of each OTA (about 11 pF, pulled to vdd in
 power-down) took about 700 ns at tt to come down on 10 uA. A pull-down while run is low
 shortens it, but the output common mode is still 17 to 84 mV off tap 16 150 ns after run
-rises (OTA wake transients, every corner). This stays open.
+rises (OTA wake transients, every corner). Entry 18 records the fix.
 
 16. CMFB hold in the dead zone
 ==============================
@@ -132,3 +132,69 @@ At ss_cold the CMFB bias level is about 0.78 V, where neither the static nfet ho
 the output gates conduct, so the output sat 300 mV high before run rose. A booster that
 runs from the first ib current until run rises now drives the hold switches, and the
 error before run is -0.2 to -4 mV.
+
+17. Flash kickback carried into the next hold
+=============================================
+
+The S&H channel sampled on the falling edge had 12 % more gain than the other (``gain``
+bench, every mismatch sample). The stage-1 comparators fire while the old hold is still
+connected, and their kick leaves the OTA inputs 40 to 46 mV apart when the hold opens.
+The input pair's gate capacitance (about 0.5 pF, as large as Cs) then carried that
+charge into the next hold. A transmission gate (W = 24 um each) now shorts the OTA
+inputs while neither hold switch is on, driven by a NOR of ``ha`` and ``hb`` in
+``sha_core``. A pair of series pfets tried first did not conduct, because the summing
+node sits near 0.95 V and the pfets' threshold with body effect is about 0.75 V, and a
+NOR with 2 um pfets turned the gate on too late for the 0.5 ns gap. With the wide NOR
+the inputs settle to within 0.5 mV before the next hold, and the channel gain mismatch is
+0.27 % (``signoff sim ... gain --corner tt --samples 0``). The gap is about 0.5 ns wide
+at tt, so its margin at the slow corners is still to be run.
+
+18. CMFB released before its level existed
+==========================================
+
+The S&H output common mode was 0.42 to 0.63 V above tap 16 at the fourth to sixth edges
+after enable and still 119 mV above it at the eleventh (copy of the ``gain`` deck at tt
+without mismatch, inner nodes saved). The start-up kick that pulls the folding-source gate line down
+stopped as soon as ``run`` rose, so the line settled on the bias diode alone and the
+CMFB level ``cmref`` reached its final value about 450 ns after enable. The hold then
+released the sense capacitors with ``cmref`` near 0.5 V. The kick now runs until the OTA's
+own current detector trips, whatever ``run`` does, and the CMFB hold ends only when
+``run`` is high and the detector output, delayed by about 25 ns through a res_high_po and
+cap_mim_m3_1 RC, is high. The refresh capacitors are about twice the sense capacitors,
+so the error left at release falls about three times each period. In the same deck the
+S&H common mode is 19 mV off tap 16 at the eighth edge and 2.4 mV off at the eleventh.
+
+19. CMFB refreshed during the flash kick
+========================================
+
+The CMFB phases came from ``pa`` and ``pb``, which open 3.4 to 3.6 ns after the edge,
+while the comparator kick moves the OTA outputs. The refresh capacitors left with part
+of the kick on them every period, and the common mode settled 43 to 92 mV above tap 16.
+Both CMFBs now take ``m1_sum_bst`` and ``m2_sum_bst``, which open 0.3 ns after the
+edge, before the comparator clock rises.
+
+20. Comparator kickback compresses the stage-1 thresholds
+=========================================================
+
+With the common mode right, a -0.25 V input gave five stage-1 decisions instead of three
+and the residue saturated. Each input device draws its channel charge from the S&H
+output when the tail falls, which is in proportion to the input, so the fourteen
+comparators together pulled the held differential from -250 to -195 mV while they
+decided. The neutralising capacitors on the comparator clock were too small (W = 1 um).
+At W = 6 um the old clock driver could not move the load and the comparators fired after
+the hold swap, and a local clock buffer for the neutralisers lagged the tail by 0.5 ns
+and cancelled nothing at the decision. The neutralisers are now W = 3 um on ``cmp``
+itself, and ``clkgen`` drives ``cmp`` through two more inverters (16 and 40 um pfets).
+The kick at the decision falls to about 45 mV, and the flash gives three and eleven
+decisions at -0.25 and +0.25 V. Some decisions still land up to 40 mV past a threshold,
+which is beyond the 31.25 mV redundancy and gives 1 LSB code errors on the ramp.
+
+21. Unknown band in the logic input bridges
+===========================================
+
+The ramp at tt showed codes 4 LSB off at samples where the comparator decisions were
+right. The input bridges of the co-simulated logic had an unknown band from 0.4 to
+0.6 of the supply, and whenever ngspice placed a time point inside it, ``clk_dig`` went
+from 0 to X to 1. Icarus counts both steps as rising edges, so the pipeline advanced
+twice and paired a stage-1 decision with the wrong residue. The bridges now switch at
+half the supply with no unknown band.

@@ -22,10 +22,10 @@ time of every event and its margin to the next edge.
      - Drives
    * - pa
      - R+4 to F+2.5 ns
-     - S&H channel A input switches, MDAC bank 1 sampling, CMFB phase cma
+     - S&H channel A input switches, MDAC bank 1 sampling
    * - pb
      - F+4 to R+2.5 ns
-     - S&H channel B input switches, MDAC bank 2 sampling, bank 1 amplify, CMFB phase cmb
+     - S&H channel B input switches, MDAC bank 2 sampling, bank 1 amplify
    * - ps_bst
      - e+4 to e'+0.3 ns, every edge
      - S&H shared full-rate bottom-plate switch, whose opening sets every sampling instant
@@ -41,6 +41,9 @@ time of every event and its margin to the next edge.
    * - m1_amp_bst, m2_amp_bst
      - F+4 to R+2.5, R+4 to F+2.5 ns
      - MDAC summing node to the OTA input while amplifying
+   * - cma, cmb
+     - as m1_sum_bst and m2_sum_bst, one gate earlier, 0 to vdd
+     - CMFB phases of both OTAs
    * - cmp
      - e+0.8 to e+12 ns
      - comparator clock of both flashes
