@@ -23,7 +23,7 @@ vvss   vss 0 0
 
 * ---------------------------------------------------------------- device under test
 xdut vdd vss clk en rdy vsum pa pb ps_bst pa_bp_bst pb_bp_bst ha hb ha_bst hb_bst
-+    m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run clkgen
++    m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run cma cmb clkgen
 
 * ---------------------------------------------------------------- plain loads
 xcpa      pa      vss sky130_fd_pr__cap_mim_m3_1 w=10   l=10

@@ -45,7 +45,7 @@ xladder vdd_ladder 0 en vrefp vrefn vrp vrn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t
 + t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ladder
 xbias vdd_bias 0 en ib_sha ib_mdac vsum rdy bias
 xclk vdd_clkgen 0 clk en rdy vsum pa pb ps_bst pa_bp_bst pb_bp_bst ha hb ha_bst hb_bst
-+ m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run clkgen
++ m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run cma cmb clkgen
 xshcore vdd_shcore 0 vinp vinn vsum sum_p sum_n shp shn pa pb ps_bst pa_bp_bst pb_bp_bst
 + ha hb ha_bst hb_bst sha_core
 xshota vdd_shota 0 sum_p sum_n shp shn ib_sha t16 pa pb run sha_ota

@@ -52,8 +52,9 @@ by a second reading of the plan.
    * - 5
      - A switched-capacitor CMFB restarts from stale charge after power-down.
      - serious
-     - The sense capacitors are held across tap 16 and the CMFB bias level while
-       ``run`` is low.
+     - The sense capacitors are held across tap 16 and the CMFB bias level until
+       ``run`` is high and the OTA's own bias detector, delayed by about 25 ns, has
+       tripped (failure note 18). Case 21 below is still open.
      - ``wake`` starts from the power-down state of a transient at codes 1 and 55.
    * - 6
      - A CMFB referred to the bench ``vcm`` moves the outer thresholds against the ladder.

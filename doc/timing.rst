@@ -61,9 +61,12 @@ time of every event and its margin to the next edge.
 ==================
 
 The clkgen bench at tt places the shared-switch opening at +0.80 ns, the comparator clock
-at +1.74 ns, the channel bottom-plate opening at +2.39 ns, the input switches at +3.48 ns
+at +1.60 ns, the channel bottom-plate opening at +2.39 ns, the input switches at +3.48 ns
 and the end of the hold at +4.18 ns. Every rise of the next phase comes at +5.2 to +5.6 ns.
-At ss_cold the same events come at +1.18, +2.58, +3.60, +5.24 and +6.35 ns. The late events
-(latch close, clk_dig, comparator reset) stay 69 ns or more ahead of the next edge at every
-corner and at 49 % and 51 % duty, so the order holds everywhere. These figures come from
-``signoff sim signoff/rigpipe6.toml clkgen`` at each corner.
+At ss_cold the same events come at +1.18, +2.25, +3.60, +5.24 and +6.35 ns, and the next
+phases rise at +7.1 to +7.7 ns. The gap between the end of one hold and the start of the
+other is 0.83 ns at tt and 0.45 ns at ss_cold (``hb`` falling to ``ha`` rising). The late
+events (latch close, clk_dig, comparator reset) stay 67.4 ns or more ahead of the next
+edge at every corner and at 49 % and 51 % duty, so the order holds everywhere. These
+figures come from ``signoff sim signoff/rigpipe6.toml clkgen`` at each corner, run on
+this release.
