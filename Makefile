@@ -16,9 +16,13 @@ all: converter
 .PHONY: netlists
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+# A level's netlist also holds the leaves drawn as its symbols, so any drawing
+# change rebuilds every netlist
+DRAWINGS := $(wildcard xschem/*.sch xschem/*.sym)
+
+build/xschem/%.spice: xschem/%.sch $(DRAWINGS)
 	@mkdir -p build/xschem build/xschem-home/.xschem
-	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(CURDIR)/build/xschem-home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
