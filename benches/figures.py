@@ -15,7 +15,7 @@ FULL_SCALE = 1.0          # V differential
 BITS = 6
 CODES = 1 << BITS
 LSB = FULL_SCALE / CODES
-SAMPLE_DELAY = 0.3e-9     # shared switch opens after the clock edge
+OPENING_WINDOW = 10e-9    # the shared switch opens within this after an edge
 READ_DELAY = 50e-9        # code register settles well before this
 LATENCY_EDGES = 2         # a sample at edge k is read after edge k+2
 
@@ -78,6 +78,40 @@ def clock_edges(times, clock, threshold):
     return edges
 
 
+def crossings(times, values, threshold, rising):
+    found = []
+    for i in range(1, len(times)):
+        a, b = values[i - 1] - threshold, values[i] - threshold
+        if (rising and a < 0 <= b) or (not rising and a >= 0 > b):
+            share = a / (a - b)
+            found.append(times[i - 1] + share * (times[i] - times[i - 1]))
+    return found
+
+
+def switch_openings(columns, edges):
+    """Opening of the shared bottom-plate switch after each edge, or None.
+
+    The gate is boosted above vdd, so it is taken as open where it falls
+    through half of its high level."""
+    times, gate = columns["time"], columns["ps_bst"]
+    ordered = sorted(gate)
+    high = ordered[int(0.9 * (len(ordered) - 1))]
+    if high <= 0:
+        raise DataError("ps_bst never rises")
+    falls = crossings(times, gate, high / 2, rising=False)
+    openings = []
+    for edge in edges:
+        found = [t for t in falls if edge <= t < edge + OPENING_WINDOW]
+        openings.append(found[0] if found else None)
+    return openings
+
+
+def opening(openings, edge):
+    if openings[edge] is None:
+        raise DataError("the shared switch does not open after edge %d" % edge)
+    return openings[edge]
+
+
 def ideal_code(vid):
     return min(max(int(math.floor(CODES * (vid + FULL_SCALE / 2) / FULL_SCALE)), 0), CODES - 1)
 
@@ -95,11 +129,12 @@ def read_code(columns, t, high):
 # ---------------------------------------------------------------- ramp
 def ramp_samples(columns, first_edge, samples, vdd):
     """(input, ideal code, converter code) of each ramp sample."""
-    for name in ("clk", "vid", "valid"):
+    for name in ("clk", "vid", "valid", "ps_bst"):
         if name not in columns:
             raise DataError("no vector %s" % name)
     times = columns["time"]
     edges = clock_edges(times, columns["clk"], vdd / 2)
+    openings = switch_openings(columns, edges)
     rows = []
     for k in range(samples):
         sample_edge = first_edge + k
@@ -109,7 +144,7 @@ def ramp_samples(columns, first_edge, samples, vdd):
         read_time = edges[read_edge] + READ_DELAY
         if value_at(times, columns["valid"], read_time) < vdd / 2:
             raise DataError("valid is low for sample %d" % k)
-        vid = value_at(times, columns["vid"], edges[sample_edge] + SAMPLE_DELAY)
+        vid = value_at(times, columns["vid"], opening(openings, sample_edge))
         rows.append((vid, ideal_code(vid), read_code(columns, read_time, vdd)))
     return rows
 
@@ -130,19 +165,9 @@ def ramp_figures(columns, first_edge, samples, vdd):
 MIN_GOOD_CODES = 8
 
 
-def crossings(times, values, threshold, rising):
-    found = []
-    for i in range(1, len(times)):
-        a, b = values[i - 1] - threshold, values[i] - threshold
-        if (rising and a < 0 <= b) or (not rising and a >= 0 > b):
-            share = a / (a - b)
-            found.append(times[i - 1] + share * (times[i] - times[i - 1]))
-    return found
-
-
 def wake_figures(columns, vdd):
     """Enable to the first valid code; every valid code must be within 1 LSB."""
-    for name in ("clk", "en", "vid", "valid"):
+    for name in ("clk", "en", "vid", "valid", "ps_bst"):
         if name not in columns:
             raise DataError("no vector %s" % name)
     times = columns["time"]
@@ -159,6 +184,7 @@ def wake_figures(columns, vdd):
         raise DataError("valid rises before en")
 
     edges = clock_edges(times, columns["clk"], vdd / 2)
+    openings = switch_openings(columns, edges)
     worst, good = 0, 0
     for k in range(LATENCY_EDGES, len(edges)):
         read_time = edges[k] + READ_DELAY
@@ -166,16 +192,19 @@ def wake_figures(columns, vdd):
             break
         if value_at(times, columns["valid"], read_time) < vdd / 2:
             continue
-        vid = value_at(times, columns["vid"], edges[k - LATENCY_EDGES] + SAMPLE_DELAY)
+        vid = value_at(times, columns["vid"], opening(openings, k - LATENCY_EDGES))
         error = read_code(columns, read_time, vdd) - ideal_code(vid)
         worst = max(worst, abs(error))
         good += 1
     if good < MIN_GOOD_CODES:
         raise DataError("only %d valid codes in the record" % good)
-    if worst > 1:
-        raise DataError("a valid code is %d LSB off" % worst)
-    return {"wake_ns": round((valid_rises[0] - enables[0]) * 1e9, 2),
-            "valid_codes": good, "max_error_lsb": worst}
+
+    # A code more than 1 LSB off leaves the wake time unmeasured, while its
+    # error is still printed so that a miss reads as a number.
+    result = {"valid_codes": good, "max_error_lsb": worst}
+    if worst <= 1:
+        result["wake_ns"] = round((valid_rises[0] - enables[0]) * 1e9, 2)
+    return result
 
 
 # ---------------------------------------------------------------- command line

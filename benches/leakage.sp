@@ -10,25 +10,16 @@
 .include build/gates/rsd_logic.spice
 .include build/gates/kit_cells.spice
 
-.param half   = 90.9n
-.param clk_td = 20n
-.param from   = {clk_td + 0.25n + 6 * half}
-.param span   = {16 * half}
+.include benches/sources.sp
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vrefp_src refp_src 0 {vrefp}
-rrefp refp_src vrefp 50
-vrefn_src refn_src 0 {vrefn}
-rrefn refn_src vrefn 50
-vclk clk_src 0 pulse(0 {vdd} {clk_td} 0.5n 0.5n {half-0.5n} {2*half})
-rclk clk_src clk 50
-ven en_src 0 0
-ren en_src en 50
+* en never rises within the run
+.param en_at      = 1
+.param clk_pulses = 0
+.param from       = {edge0 + 6 * half}
+.param span       = {16 * half}
+
 vinp inp_src 0 {vcm + 0.25}
 vinn inn_src 0 {vcm - 0.25}
-rinp inp_src vinp 50
-rinn inn_src vinn 50
 
 * one probe per block
 vp_ladder vdd vdd_ladder 0
@@ -48,12 +39,12 @@ xclk vdd_clkgen 0 clk en rdy vsum pa pb ps_bst pa_bp_bst pb_bp_bst ha hb ha_bst 
 + m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run cma cmb clkgen
 xshcore vdd_shcore 0 vinp vinn vsum sum_p sum_n shp shn pa pb ps_bst pa_bp_bst pb_bp_bst
 + ha hb ha_bst hb_bst sha_core
-xshota vdd_shota 0 sum_p sum_n shp shn ib_sha t16 pa pb run sha_ota
+xshota vdd_shota 0 sum_p sum_n shp shn ib_sha t16 vcm cma cmb run sha_ota
 xbank1 vdd_banks 0 shp shn vsum msum_p msum_n resp resn vrp vrn c1 c2 c3 c4 c5 c6 c7 c8 c9
 + c10 c11 c12 c13 c14 pa m1_sum_bst pb m1_amp_bst l1 mdac_bank
 xbank2 vdd_banks 0 shp shn vsum msum_p msum_n resp resn vrp vrn c1 c2 c3 c4 c5 c6 c7 c8 c9
 + c10 c11 c12 c13 c14 pb m2_sum_bst pa m2_amp_bst l2 mdac_bank
-xmdota vdd_mdota 0 msum_p msum_n resp resn ib_mdac t16 pa pb run mdac_ota
+xmdota vdd_mdota 0 msum_p msum_n resp resn ib_mdac t16 vcm cma cmb run mdac_ota
 xflash1 vdd_flash 0 shp shn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 + t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 cmp
 + c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 flash1
@@ -74,6 +65,7 @@ xlogic vdd_logic 0 clk_dig en rdy ch c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 
 .meas tran logic_a  avg i(vp_logic)  from={from} to={from + span}
 .meas tran refp_a   avg par('-i(vrefp_src)') from={from} to={from + span}
 .meas tran refn_a   avg par('-i(vrefn_src)') from={from} to={from + span}
+.meas tran cm_a     avg par('-i(vcm_src)')   from={from} to={from + span}
 
 .options klu
 .tran 2n {from + span}
@@ -87,5 +79,5 @@ xlogic vdd_logic 0 clk_dig en rdy ch c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 
 .meas tran mdac_ota_na    param='1e9 * mdota_a'
 .meas tran comparators_na param='1e9 * flash_a'
 .meas tran logic_na       param='1e9 * logic_a'
-.meas tran references_na  param='1e9 * (abs(refp_a) + abs(refn_a))'
+.meas tran references_na  param='1e9 * (abs(refp_a) + abs(refn_a) + abs(cm_a))'
 .end

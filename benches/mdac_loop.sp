@@ -24,7 +24,7 @@ xbp    bpd  bpd  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.5
 xbo    ib   bpd  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------- amplifier
-xdut vdd 0 inp inn otap otan ib tap16 cma cmb run mdac_ota
+xdut vdd 0 inp inn otap otan ib tap16 tap16 cma cmb run mdac_ota
 
 * ---------------- differential break at the outputs
 * Series voltage and shunt current injection, one at a time from .control.

@@ -10,33 +10,18 @@
 .include spice/flash1.sp
 .include spice/flash2.sp
 .include spice/adc_core.sp
-.include spice/adc_top.sp
-.model rsd_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rsd_cosim.vvp"]
+.include spice/adc_top_gates.sp
+.include build/gates/rsd_logic.spice
+.include build/gates/kit_cells.spice
 
-.param half   = 90.9n
-.param clk_td = 20n
-.param t_en   = 400.3n
-.param vdc    = 0.3672
+.include benches/sources.sp
 
-* supply and references, 50 ohm each
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vrefp_src refp_src 0 {vrefp}
-rrefp refp_src vrefp 50
-vrefn_src refn_src 0 {vrefn}
-rrefn refn_src vrefn 50
-vcm_src cm_src 0 {vcm}
-rcm cm_src vcm 50
-
-vclk clk_src 0 pulse(0 {vdd} {clk_td} 0.5n 0.5n {half-0.5n} {2*half})
-rclk clk_src clk 50
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
-ren en_src en 50
+.param en_at      = 400.3n
+.param clk_pulses = 0
+.param vdc        = 0.3672
 
 vinp inp_src 0 {vcm + 0.5 * vdc}
 vinn inn_src 0 {vcm - 0.5 * vdc}
-rinp inp_src vinp 50
-rinn inn_src vinn 50
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk en code5 code4 code3 code2 code1 code0 code_ch
 + valid adc_top
@@ -48,10 +33,11 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk en code5 code4 code3 code2 code1 code0 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save clk en vinp vinn code5 code4 code3 code2 code1 code0 code_ch valid
+save clk en vinp vinn xdut.xcore.ps_bst code5 code4 code3 code2 code1 code0 code_ch valid
 run
-linearize clk en vinp vinn code5 code4 code3 code2 code1 code0 code_ch valid
+* every time point is kept, so the switch opening is found exactly
 let vid = v(vinp) - v(vinn)
-wrdata wake.dat clk en vid code5 code4 code3 code2 code1 code0 code_ch valid
+let ps_bst = v(xdut.xcore.ps_bst)
+wrdata wake.dat clk en vid ps_bst code5 code4 code3 code2 code1 code0 code_ch valid
 .endc
 .end

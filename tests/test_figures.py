@@ -16,17 +16,31 @@ FIRST = 8
 SAMPLES = 64
 
 
+BOOST = 2.9
+OPENING = 0.8e-9
+
+
 # ---------------------------------------------------------------- synthetic record
-def ramp_record(code_of_sample, step=0.2e-9, edges=FIRST + SAMPLES + 3, valid_from=0.0):
+def switch_gate(position, opening):
+    """Shared-switch gate: low from the opening after each edge to edge + 4 ns."""
+    if position < 0:
+        return BOOST
+    since = (position - math.floor(position)) * HALF
+    return 0.0 if opening <= since < 4e-9 else BOOST
+
+
+def ramp_record(code_of_sample, step=0.2e-9, edges=FIRST + SAMPLES + 3, valid_from=0.0,
+                vid_delay=20e-9, opening=OPENING):
     """A clean clock, a code-centre staircase and codes from code_of_sample(k, vid)."""
     start = 20.25e-9
     end = start + edges * HALF
-    times, clock, vid, codes, valid = [], [], [], [], []
+    times, clock, vid, codes, valid, gate = [], [], [], [], [], []
     t = 0.0
     while t <= end:
         position = (t - start) / HALF
         clock.append(VDD if position >= 0 and int(math.floor(position)) % 2 == 0 else 0.0)
-        index = int(math.floor(position - 20e-9 / HALF)) + 1 - FIRST if position >= 0 else -FIRST
+        gate.append(switch_gate(position, opening))
+        index = int(math.floor(position - vid_delay / HALF)) + 1 - FIRST if position >= 0 else -FIRST
         level = min(max(index, 0), SAMPLES - 1)
         vid.append(-0.5 + (level + 0.5) / 64)
         read = int(math.floor(position)) - 2 - FIRST if position >= 0 else -1
@@ -35,14 +49,16 @@ def ramp_record(code_of_sample, step=0.2e-9, edges=FIRST + SAMPLES + 3, valid_fr
         valid.append(VDD if t >= valid_from else 0.0)
         times.append(t)
         t += step
-    columns = {"time": times, "clk": clock, "vid": vid, "valid": valid, "code_ch": [0.0] * len(times)}
+    columns = {"time": times, "clk": clock, "vid": vid, "valid": valid, "ps_bst": gate,
+               "code_ch": [0.0] * len(times)}
     for bit in range(6):
         columns["code%d" % bit] = [VDD if (c >> bit) & 1 else 0.0 for c in codes]
     return columns
 
 
 def write_table(path, columns):
-    names = ["time", "clk", "vid", "code5", "code4", "code3", "code2", "code1", "code0", "code_ch", "valid"]
+    names = ["time", "clk", "vid", "ps_bst", "code5", "code4", "code3", "code2", "code1", "code0",
+             "code_ch", "valid"]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for i in range(len(columns["time"])):
@@ -88,6 +104,20 @@ def test_code_one_sample_late_is_off_by_one_everywhere():
     result = figures.ramp_figures(columns, FIRST, SAMPLES, VDD)
     assert result["max_error_lsb"] == 1
     assert result["codes_off"] == SAMPLES - 1
+
+
+def test_sample_is_taken_at_the_switch_opening():
+    on_time = ramp_record(lambda k, vid: figures.ideal_code(vid), vid_delay=1e-9, opening=0.8e-9)
+    assert figures.ramp_figures(on_time, FIRST, SAMPLES, VDD)["max_error_lsb"] == 0
+    late = ramp_record(lambda k, vid: figures.ideal_code(vid), vid_delay=1e-9, opening=1.2e-9)
+    assert figures.ramp_figures(late, FIRST, SAMPLES, VDD)["codes_off"] >= SAMPLES - 2
+
+
+def test_missing_switch_gate_fails():
+    columns = ramp_record(lambda k, vid: figures.ideal_code(vid))
+    del columns["ps_bst"]
+    with pytest.raises(figures.DataError):
+        figures.ramp_figures(columns, FIRST, SAMPLES, VDD)
 
 
 def test_invalid_codes_fail():
@@ -151,12 +181,13 @@ def test_command_prints_nothing_on_missing_data(tmp_path, monkeypatch, capsys):
 # ---------------------------------------------------------------- wake-up
 def wake_record(vid_level, t_en, t_valid, code_of_edge, edges=22, step=0.5e-9, valid_drop=None):
     start = 20.25e-9
-    times, clock, en, vid, valid, codes = [], [], [], [], [], []
+    times, clock, en, vid, valid, codes, gate = [], [], [], [], [], [], []
     t = 0.0
     while t <= start + edges * HALF:
         position = (t - start) / HALF
         edge = int(math.floor(position)) if position >= 0 else -1
         clock.append(VDD if position >= 0 and edge % 2 == 0 else 0.0)
+        gate.append(switch_gate(position, OPENING))
         en.append(VDD if t >= t_en else 0.0)
         vid.append(vid_level)
         is_valid = t >= t_valid and (valid_drop is None or t < valid_drop)
@@ -164,7 +195,7 @@ def wake_record(vid_level, t_en, t_valid, code_of_edge, edges=22, step=0.5e-9, v
         codes.append(code_of_edge(edge) if is_valid else 0)
         times.append(t)
         t += step
-    columns = {"time": times, "clk": clock, "en": en, "vid": vid, "valid": valid}
+    columns = {"time": times, "clk": clock, "en": en, "vid": vid, "valid": valid, "ps_bst": gate}
     for bit in range(6):
         columns["code%d" % bit] = [VDD if (c >> bit) & 1 else 0.0 for c in codes]
     return columns
@@ -182,10 +213,12 @@ def test_wake_accepts_one_lsb_and_refuses_two():
     ideal = figures.ideal_code(-0.4766)
     one_off = wake_record(-0.4766, 400e-9, 780e-9, lambda edge: ideal + (1 if edge == 15 else 0))
     assert figures.wake_figures(one_off, VDD)["max_error_lsb"] == 1
+    ideal = figures.ideal_code(0.3672)
     for sign in (1, -1):
-        two_off = wake_record(-0.4766, 400e-9, 780e-9, lambda edge: ideal + (2 * sign if edge == 15 else 0))
-        with pytest.raises(figures.DataError):
-            figures.wake_figures(two_off, VDD)
+        two_off = wake_record(0.3672, 400e-9, 780e-9, lambda edge: ideal + (2 * sign if edge == 15 else 0))
+        result = figures.wake_figures(two_off, VDD)
+        assert result["max_error_lsb"] == 2
+        assert "wake_ns" not in result
 
 
 def test_wake_fails_when_valid_never_rises_or_drops():
