@@ -50,9 +50,21 @@ build/gates/kit_cells.spice:
 	@mkdir -p build/gates
 	echo ".include $(CELLS_SPICE)" > $@
 
+# ---------------------------------------------------------------- layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/sha_core.gds: layout/sha_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/sha_core.log 2>&1
+	@grep -q "sha_core: 0 DRC errors in Magic" build/layout/sha_core.log || \
+	  { grep "DRC errors" build/layout/sha_core.log; exit 1; }
+
+.PHONY: layout
+layout: build/layout/sha_core.gds
+
 # ---------------------------------------------------------------- build all
 .PHONY: build
-build: netlists cosim gates build/gates/kit_cells.spice
+build: netlists cosim gates build/gates/kit_cells.spice layout
 
 # ---------------------------------------------------------------- converter run
 # Runs the ramp at the typical corner and prints its codes and errors.
