@@ -268,9 +268,9 @@ proc buffer {name x in out dm outd} {
 #
 # The summing node is on the top plate (capm, m4 side) of every unit, and
 # the sampled plate on the bottom plate (m3). The bottom plate has the
-# larger parasitic to the substrate, and it is driven by the input or hold
-# switch, while a parasitic on the summing node would lower the feedback
-# factor and add charge from the bottom-plate switches.
+# larger parasitic to the substrate, which the input switch or the OTA
+# output drives, while the same parasitic on the summing node would load the
+# OTA input and lower the feedback factor in hold.
 #
 # Summing nodes leave each unit down into the row channel below it, on m3
 # under the m4 row tracks. Bottom plates leave sideways into a column
