@@ -83,6 +83,8 @@ unit:
 
 signoff: build
 	@cat signoff/pending
+	signoff run signoff/sha_core.toml | tee build/signoff-sha_core.log
+	@tail -n 1 build/signoff-sha_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 	signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
