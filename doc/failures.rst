@@ -198,3 +198,54 @@ right. The input bridges of the co-simulated logic had an unknown band from 0.4 
 from 0 to X to 1. Icarus counts both steps as rising edges, so the pipeline advanced
 twice and paired a stage-1 decision with the wrong residue. The bridges now switch at
 half the supply with no unknown band.
+
+22. OTA start-up current lifted tap 16 while the CMFB was held
+=============================================================
+
+While each CMFB is held after enable, its OTA outputs were clamped to ladder tap 16, so
+the start-up current of the folding sources (the kick runs until the current detector
+trips) flowed into the ladder. In a copy of the ``wake`` deck with inner nets saved, at ss_cold with the code-55 input, tap 16
+rose to 1.145 V at the release instead of 0.90 V, the sense capacitors kept that level,
+and the S&H output common mode was still 80 mV above tap 16 at the ninth edge and 26 mV
+at the tenth, so a valid code came out 2 LSB off (design review case 21). The hold
+clamps now tie both OTAs' outputs to the ``vcm`` input, which comes from the bench
+through 50 Ohm and can take the current. The same copy now gives -10 and -6 mV at those
+edges, and ``signoff sim`` of ``wake`` at ss_cold gives every valid code within 1 LSB
+(542.6 ns at both inputs). ``vcm`` and tap 16 differ by about 1 mV, so the
+charge left on the sense capacitors at the release is still right to within that. At
+the release the MDAC's ``cmref`` is still 40 mV above its final level at ss_cold, and
+the MDAC output common mode swings to -112 mV for one edge before it settles, which the
+wake codes tolerate.
+
+23. Phase-buffer nets shorted in the S&H layout
+===============================================
+
+The first extraction of ``sha_core`` found ``dm_pa``, ``dm_pb``, ``dm_ha`` and ``dm_hb``
+joined into one net. The layout script mirrors channel A's switch row into channel B
+through a map of net names, and the ``dm_*`` nets were missing from the map, so the
+mirrored half reused channel A's track along the whole row. The map now holds them, and
+LVS matches.
+
+24. Dummy capacitors left floating
+==================================
+
+LVS drops shorted dummies, so it passed while the ring that ties the twenty dummy units
+had no via2 down to the vss spine. Reading the extracted netlist showed the dummies on a
+floating net. The via is now drawn at both spines.
+
+25. Gate contacts too close to p-diffusion, and a small metal3 island
+=====================================================================
+
+Magic's full rules flagged licon.9 and psdm.5a, because each poly contact sat 0.19 um
+from p-diffusion against 0.235 um, and met3.6, because the metal3 island under the boot
+capacitor's top-plate via was below the minimum area. Every gate contact moved 0.06 um
+further out, and the island is now 0.6 by 0.45 um.
+
+26. Unequal coupling of the bottom-plate buses to the summing tracks
+====================================================================
+
+The first drawn array gave -0.065 % between the A- and B- sampling capacitances, met but
+lopsided, because the bottom-plate buses under the array couple to the summing-node
+tracks of the switch row and A- and B- sat at different distances from them. The device
+rows moved 4 um further down, which gives -0.043 %. The rest comes from the summing
+tracks changing level from row to row, which channels A and B cannot share exactly.
