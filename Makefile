@@ -97,3 +97,8 @@ clean:
 .PHONY: leakage
 leakage: build
 	signoff sim $(CONFIG) leakage --corner ff_hot
+
+# A burst, power-down and second wake-up at tt and ff_hot, recorded in the README
+.PHONY: burst
+burst: build
+	signoff sim signoff/burst.toml burst --corner tt,ff_hot -j 2 --out build/signoff/burst

@@ -165,6 +165,25 @@ def ramp_figures(columns, first_edge, samples, vdd):
 MIN_GOOD_CODES = 8
 
 
+def valid_code_errors(columns, vdd, after):
+    """Worst code error and count of the valid codes read after a time."""
+    times = columns["time"]
+    edges = clock_edges(times, columns["clk"], vdd / 2)
+    openings = switch_openings(columns, edges)
+    worst, good = 0, 0
+    for k in range(LATENCY_EDGES, len(edges)):
+        read_time = edges[k] + READ_DELAY
+        if read_time > times[-1]:
+            break
+        if read_time < after or value_at(times, columns["valid"], read_time) < vdd / 2:
+            continue
+        vid = value_at(times, columns["vid"], opening(openings, k - LATENCY_EDGES))
+        error = read_code(columns, read_time, vdd) - ideal_code(vid)
+        worst = max(worst, abs(error))
+        good += 1
+    return worst, good
+
+
 def wake_figures(columns, vdd):
     """Enable to the first valid code; every valid code must be within 1 LSB."""
     for name in ("clk", "en", "vid", "valid", "ps_bst"):
@@ -183,19 +202,7 @@ def wake_figures(columns, vdd):
     if valid_rises[0] < enables[0]:
         raise DataError("valid rises before en")
 
-    edges = clock_edges(times, columns["clk"], vdd / 2)
-    openings = switch_openings(columns, edges)
-    worst, good = 0, 0
-    for k in range(LATENCY_EDGES, len(edges)):
-        read_time = edges[k] + READ_DELAY
-        if read_time > times[-1]:
-            break
-        if value_at(times, columns["valid"], read_time) < vdd / 2:
-            continue
-        vid = value_at(times, columns["vid"], opening(openings, k - LATENCY_EDGES))
-        error = read_code(columns, read_time, vdd) - ideal_code(vid)
-        worst = max(worst, abs(error))
-        good += 1
+    worst, good = valid_code_errors(columns, vdd, enables[0])
     if good < MIN_GOOD_CODES:
         raise DataError("only %d valid codes in the record" % good)
 
@@ -207,10 +214,43 @@ def wake_figures(columns, vdd):
     return result
 
 
+# ---------------------------------------------------------------- burst
+MIN_BURST_CODES = 6
+
+
+def burst_figures(columns, vdd):
+    """Second wake-up after a burst and a power-down: enable to the first valid
+    code, every valid code after it within 1 LSB."""
+    for name in ("clk", "en", "vid", "valid", "ps_bst"):
+        if name not in columns:
+            raise DataError("no vector %s" % name)
+    times = columns["time"]
+    rises = crossings(times, columns["en"], vdd / 2, rising=True)
+    falls = crossings(times, columns["en"], vdd / 2, rising=False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise DataError("en does not rise, fall and rise again")
+    valid = columns["valid"]
+    valid_falls = [t for t in crossings(times, valid, vdd / 2, rising=False)
+                   if falls[0] <= t < rises[1]]
+    if not valid_falls:
+        raise DataError("valid stays high through power-down")
+    valid_rises = [t for t in crossings(times, valid, vdd / 2, rising=True) if t > rises[1]]
+    if not valid_rises:
+        raise DataError("valid never rises after the second enable")
+
+    worst, good = valid_code_errors(columns, vdd, rises[1])
+    if good < MIN_BURST_CODES:
+        raise DataError("only %d valid codes after the second enable" % good)
+    result = {"valid_codes": good, "max_error_lsb": worst}
+    if worst <= 1:
+        result["wake2_ns"] = round((valid_rises[0] - rises[1]) * 1e9, 2)
+    return result
+
+
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("figure", choices=["ramp", "wake"])
+    parser.add_argument("figure", choices=["ramp", "wake", "burst"])
     parser.add_argument("--data", default=None)
     parser.add_argument("--first-edge", type=int, default=8)
     parser.add_argument("--samples", type=int, default=64)
@@ -232,9 +272,12 @@ def main(argv=None):
                 for k, (vid, ideal, code) in enumerate(rows):
                     print("%6d  %8.4f  %5d  %4d  %5d" % (k, vid, ideal, code, code - ideal))
             result = ramp_figures(columns, args.first_edge, args.samples, vdd)
-        else:
+        elif args.figure == "wake":
             columns = read_table(args.data or os.path.join(folder, "wake.dat"))
             result = wake_figures(columns, vdd)
+        else:
+            columns = read_table(args.data or os.path.join(folder, "burst.dat"))
+            result = burst_figures(columns, vdd)
     except DataError as error:
         sys.stderr.write("figures: %s\n" % error)
         return 1

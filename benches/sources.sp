@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * The including deck sets en_at (the enable rise, beyond the run to hold en
 * low), clk_pulses (0 runs the clock to the end) and its own inp_src and
-* inn_src sources.
+* inn_src sources. A deck that runs a burst also sets en_off and en_again
+* after this include, which overrides the defaults below.
 
 * ---------------------------------------------------------------- timing
 .param half   = 90.9n
@@ -24,7 +25,10 @@ rcm       cm_src   vcm     50
 * ---------------------------------------------------------------- clock and enable
 vclk      clk_src  0       pulse(0 {vdd} {clk_td} 0.5n 0.5n {half - 0.5n} {2 * half} {clk_pulses})
 rclk      clk_src  clk     50
-ven       en_src   0       pwl(0 0 {en_at} 0 {en_at + 1n} {vdd})
+.param en_off   = 10
+.param en_again = 20
+ven       en_src   0       pwl(0 0 {en_at} 0 {en_at + 1n} {vdd} {en_off} {vdd} {en_off + 1n} 0
++                          {en_again} 0 {en_again + 1n} {vdd})
 ren       en_src   en      50
 
 * ---------------------------------------------------------------- input

@@ -48,7 +48,10 @@ by a second reading of the plan.
        earlier, about 220 mV rather than 143 mV.
      - moderate
      - Settling derived for 220 mV.
-     - ``settle`` runs the whole converter through the sine's steepest point.
+     - ``settle`` runs the whole converter through the sine's steepest point, a 164 mV
+       step at the input, with the MDAC bank still holding the sample of two periods
+       earlier. It covers the charge that the bank leaves at that point of the sine,
+       not the 220 mV worst case, which no bench applies.
    * - 5
      - A switched-capacitor CMFB restarts from stale charge after power-down.
      - serious
@@ -66,12 +69,14 @@ by a second reading of the plan.
      - moderate
      - ``rdy`` from the bias, reset from (``en`` and ``rdy``) through one flop on
        ``clk_dig``, internal clocks start through a registered enable.
-     - ``startup`` slow supply ramp; logic reset test (not built yet, listed).
+     - The logic reset test (not built yet, listed in ``signoff/pending``). ``startup``
+       covers the bias after a slow supply ramp only, not the logic or ``clkgen``.
    * - 8
      - A dead bias generator could pass the bias rows.
      - moderate
      - ``startup`` prints no figure when a final current is below half its design value.
-     - Planted fault ``no_bias_startup``, which must fail ``bias_start``.
+     - Planted fault ``no_bias_startup``, which must fail ``bias_start`` and
+       ``bias_ramp`` (one fault entry for each row).
    * - 9
      - Faults rerun their row at every corner, so a fault on a long bench costs CI time.
      - moderate

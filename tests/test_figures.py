@@ -233,3 +233,55 @@ def test_wake_fails_on_too_few_codes():
     ideal = figures.ideal_code(0.3672)
     with pytest.raises(figures.DataError):
         figures.wake_figures(wake_record(0.3672, 400e-9, 1.8e-6, lambda edge: ideal), VDD)
+
+
+# ---------------------------------------------------------------- burst
+def burst_record(code_of_edge, valid_windows, en_windows, edges=50):
+    start = 20.25e-9
+    step = 0.5e-9
+    vid_level = 0.3672
+    times, clock, en, vid, valid, codes, gate = [], [], [], [], [], [], []
+    t = 0.0
+    while t <= start + edges * HALF:
+        position = (t - start) / HALF
+        edge = int(math.floor(position)) if position >= 0 else -1
+        clock.append(VDD if position >= 0 and edge % 2 == 0 else 0.0)
+        gate.append(switch_gate(position, OPENING))
+        en.append(VDD if any(a <= t < b for a, b in en_windows) else 0.0)
+        vid.append(vid_level)
+        is_valid = any(a <= t < b for a, b in valid_windows)
+        valid.append(VDD if is_valid else 0.0)
+        codes.append(code_of_edge(edge) if is_valid else 0)
+        times.append(t)
+        t += step
+    columns = {"time": times, "clk": clock, "en": en, "vid": vid, "valid": valid, "ps_bst": gate}
+    for bit in range(6):
+        columns["code%d" % bit] = [VDD if (c >> bit) & 1 else 0.0 for c in codes]
+    return columns
+
+
+EN_WINDOWS = [(100e-9, 2.2e-6), (3.4e-6, 1.0)]
+
+
+def test_second_wake_is_second_enable_to_valid():
+    ideal = figures.ideal_code(0.3672)
+    columns = burst_record(lambda edge: ideal, [(650e-9, 2.25e-6), (3.9e-6, 1.0)], EN_WINDOWS)
+    result = figures.burst_figures(columns, VDD)
+    assert result["wake2_ns"] == pytest.approx(500, abs=1)
+    assert result["max_error_lsb"] == 0
+
+
+def test_burst_fails_when_valid_stays_high():
+    ideal = figures.ideal_code(0.3672)
+    columns = burst_record(lambda edge: ideal, [(650e-9, 1.0)], EN_WINDOWS)
+    with pytest.raises(figures.DataError):
+        figures.burst_figures(columns, VDD)
+
+
+def test_burst_miss_prints_the_error_and_no_wake_time():
+    ideal = figures.ideal_code(0.3672)
+    columns = burst_record(lambda edge: ideal + (2 if edge == 46 else 0),
+                           [(650e-9, 2.25e-6), (3.9e-6, 1.0)], EN_WINDOWS)
+    result = figures.burst_figures(columns, VDD)
+    assert result["max_error_lsb"] == 2
+    assert "wake2_ns" not in result
