@@ -2,11 +2,10 @@ sha_ota loop gain, hold configuration
 * ----------------------------------------------------------------------------
 * sha_loop.sp   S&H OTA loop gain in the hold configuration
 * ----------------------------------------------------------------------------
+.include spice/flash1.sp
 
 * ---------------- supplies and levels
 vvdd   vdd     0  {vdd}
-vtap   tapsrc  0  {vcm}
-rtap   tapsrc  tap16  50
 vvsum  vsumsrc 0  1.1
 rvsum  vsumsrc vsum   50
 vrun   run     0  {vdd}
@@ -23,8 +22,20 @@ xbm    bpd  bref 0   0   sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58
 xbp    bpd  bpd  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbo    ib   bpd  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* ---------------- reference ladder
+vrefp_src refp_src 0 {vrefp}
+rrefp     refp_src vrefp 50
+vrefn_src refn_src 0 {vrefn}
+rrefn     refn_src vrefn 50
+ven       en_src   0 {vdd}
+ren       en_src   en 50
+vcm_src   cm_src   0 {vcm}
+rcm       cm_src   vcm 50
+xladder vdd 0 en vrefp vrefn vrp vrn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ladder
+
 * ---------------- amplifier
-xdut vdd 0 inp inn otap otan ib tap16 tap16 cma cmb run sha_ota
+xdut vdd 0 inp inn otap otan ib tap16 vcm cma cmb run sha_ota
 
 * ---------------- differential break at the outputs
 * Series voltage and shunt current injection, one at a time from .control.
@@ -60,36 +71,13 @@ xparp  inp  0   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 xparn  inn  0   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 
 * ---------------- loads
-* Stage-1 flash, 14 comparator inputs per side. The comparator cell is not drawn
-* yet, so each input is its estimated 5 fF of gate capacitance.
-xcmpp1 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp2 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp3 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp4 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp5 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp6 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp7 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp8 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp9 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp10 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp11 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp12 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp13 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpp14 outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn1 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn2 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn3 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn4 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn5 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn6 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn7 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn8 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn9 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn10 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn11 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn12 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn13 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
-xcmpn14 outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+* The stage-1 flash in reset (comparator clock low), the state it is in for most of
+* the settling
+vcmp   cmp_src 0 0
+rcmp   cmp_src cmp 50
+xflash vdd 0 outp outn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 cmp
++ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 flash1
 * MDAC bank sampling, 8 x 50 fF per side to the summing-node level
 xsmpp1 outp vsum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 xsmpp2 outp vsum sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
