@@ -10,9 +10,8 @@
 .include spice/flash1.sp
 .include spice/flash2.sp
 .include spice/adc_core.sp
-.include spice/adc_top_gates.sp
-.include build/gates/rsd_logic.spice
-.include build/gates/kit_cells.spice
+.include spice/adc_top.sp
+.model rsd_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rsd_cosim.vvp"]
 
 .include benches/sources.sp
 

@@ -249,3 +249,18 @@ lopsided, because the bottom-plate buses under the array couple to the summing-n
 tracks of the switch row and A- and B- sat at different distances from them. The device
 rows moved 4 um further down, which gives -0.043 %. The rest comes from the summing
 tracks changing level from row to row, which channels A and B cannot share exactly.
+
+27. Kit-cell logic gives wrong codes inside the converter
+=========================================================
+
+To shorten the ramp, the ramp and wake decks were moved from the d_cosim logic to the
+Yosys netlist in kit cells (``adc_top_gates.sp``), which the power benches already use.
+The whole ramp at tt then ran in 1019 s of CPU against 1728 s before, but 14 of its 64
+codes were wrong, up to 41 LSB (for example 63 for an expected 22). A copy of the deck
+with the logic's inputs saved showed every stage-1 and stage-2 bit clean at each rise
+of ``clk_dig`` (no bit within 2 ns of changing, none between 0.3 and 1.5 V), a
+``clk_dig`` edge of 0.7 ns and a high time of 5 ns, while the registered code was
+wrong at 3 of 24 edges (8 read as 59, 16 as 28). The same gate netlist alone, with
+clean inputs and a 0.5 ns clock edge, gives every one of 121 codes right. The cause is
+not found. The ramp and wake decks stay on the d_cosim logic, and the failure stands in
+``signoff/pending`` until the logic is signed off as gates with its own flow.

@@ -1,10 +1,9 @@
 * ----------------------------------------------------------------------------
 * adc_top_gates.sp   rigpipe6 top, logic as kit cells in transistors
 * ----------------------------------------------------------------------------
-* Every converter bench uses this top. The logic's leakage is a third of the
-* power-down budget, and its kit cells run the ramp faster than the d_cosim
-* top (adc_top.sp), whose logic events each break the time step. The bench
-* includes build/gates/rsd_logic.spice.
+* The power benches use this top, because logic leakage is a third of the
+* power-down budget. The bench includes build/gates/rsd_logic.spice. The ramp
+* does not run on it yet, because its codes come out wrong there (failure 27).
 .subckt adc_top vdd vss vinp vinn vrefp vrefn vcm clk en
 + code5 code4 code3 code2 code1 code0 code_ch valid
 xcore vdd vss vinp vinn vrefp vrefn vcm clk en
