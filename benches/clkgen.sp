@@ -183,6 +183,34 @@ while edge < 2 & edge_ok > 0
   let edge = edge + 1
 end
 
+* Gap between holds
+* Taken on ha and hb at vdd/2, the threshold of the reset NOR in sha_core, for
+* the swap after each edge; the smaller one is the figure.
+let gap_ns = 1e3
+if edge_ok > 0
+  let t_ha_end = -1
+  let t_hb_start = -1
+  let t_hb_end = -1
+  let t_ha_start = -1
+  meas tran t_ha_end when v(ha)=$&half fall=1 from=$&t_r
+  meas tran t_hb_start when v(hb)=$&half rise=1 from=$&t_r
+  meas tran t_hb_end when v(hb)=$&half fall=1 from=$&t_f
+  meas tran t_ha_start when v(ha)=$&half rise=1 from=$&t_f
+  if t_ha_end < 0 | t_hb_start < 0 | t_hb_end < 0 | t_ha_start < 0
+    let all_ok = 0
+    echo "hold edges not found"
+  else
+    let gap_r_ns = (t_hb_start - t_ha_end) * 1e9
+    let gap_f_ns = (t_ha_start - t_hb_end) * 1e9
+    echo "gap_r_ns = $&gap_r_ns"
+    echo "gap_f_ns = $&gap_f_ns"
+    let gap_ns = gap_r_ns
+    if gap_f_ns < gap_ns
+      let gap_ns = gap_f_ns
+    end
+  end
+end
+
 * Currents and power-down levels
 * The power-down window starts one clk period in, because the enable register
 * keeps its operating-point state until clk has toggled.
@@ -207,6 +235,7 @@ end
 if all_ok > 0
   echo "margin_ns = $&margin_ns"
   echo "order_ok = $&order_ok"
+  echo "gap_ns = $&gap_ns"
   echo "boost_v = $&boost_v"
   echo "pdown_rest_v = $&rest_v"
 else

@@ -11,7 +11,8 @@ E {}
 T {clkgen} -400 -460 0 0 0.5 0.5 {}
 T {Channel A (top row) starts on the rising edge of clk and channel B (bottom row) on the falling
 edge. Each gated clock runs down its own delay line, and each phase starts when tap 5 of its chain
-arrives and ends when its own tap falls after the next edge. The late strobes combine taps of both chains.} -400 -410 0 0 0.25 0.25 {}
+arrives and ends when its own tap falls after the next edge. The holds start about 1.5 ns later (ss_cold)
+to leave a gap between them. The late strobes combine taps of both chains.} -400 -410 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -400 -270 0 1 {name=p1 lab=vss}
 C {ipin.sym} -400 -240 0 0 {name=p2 lab=clk}
@@ -95,7 +96,7 @@ C {lab_pin.sym} 1320 40 0 1 {name=l25 sig_type=std_logic lab=a_off4}
 C {lab_pin.sym} 1320 60 0 1 {name=l26 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1320 80 0 1 {name=l27 sig_type=std_logic lab=hb}
 T {pa: R+4 to F+2.5 ns
-hb: R+4 to F+3.2 ns} 1220 160 0 0 0.2 0.2 {}
+hb: 2 ns after ha ends to F+3.2 ns} 1220 160 0 0 0.2 0.2 {}
 T {channel B, from the falling edge} 420 460 0 0 0.25 0.25 {}
 C {clkgen_gate.sym} 500 600 0 0 {name=xgate_b}
 C {lab_pin.sym} 420 580 0 0 {name=l28 sig_type=std_logic lab=clk_b}
@@ -136,7 +137,7 @@ C {lab_pin.sym} 1320 640 0 1 {name=l44 sig_type=std_logic lab=b_off4}
 C {lab_pin.sym} 1320 660 0 1 {name=l45 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1320 680 0 1 {name=l46 sig_type=std_logic lab=ha}
 T {pb: F+4 to R+2.5 ns
-ha: F+4 to R+3.2 ns} 1220 760 0 0 0.2 0.2 {}
+ha: 2 ns after hb ends to R+3.2 ns} 1220 760 0 0 0.2 0.2 {}
 T {boosted phases, 0 to about vsum + vdd} 1620 -300 0 0 0.25 0.25 {}
 C {clkgen_booster_ps.sym} 1700 -160 0 0 {name=xboost_ps}
 C {lab_pin.sym} 1620 -180 0 0 {name=l47 sig_type=std_logic lab=a_off0}
@@ -201,7 +202,7 @@ C {lab_pin.sym} 1780 940 0 1 {name=l91 sig_type=std_logic lab=hb_bst}
 C {noconn.sym} 1780 980 0 1 {name=l92}
 C {lab_pin.sym} 1660 900 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 1020 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {R+4 to F+3.2 ns} 1900 930 0 0 0.2 0.2 {}
+T {with hb} 1900 930 0 0 0.2 0.2 {}
 C {clkgen_booster.sym} 1700 1120 0 0 {name=xboost_ha}
 C {lab_pin.sym} 1620 1100 0 0 {name=l95 sig_type=std_logic lab=b_off4}
 C {lab_pin.sym} 1620 1140 0 0 {name=l96 sig_type=std_logic lab=vsum}
@@ -209,7 +210,7 @@ C {lab_pin.sym} 1780 1100 0 1 {name=l97 sig_type=std_logic lab=ha_bst}
 C {noconn.sym} 1780 1140 0 1 {name=l98}
 C {lab_pin.sym} 1660 1060 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 1180 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {F+4 to R+3.2 ns} 1900 1090 0 0 0.2 0.2 {}
+T {with ha} 1900 1090 0 0 0.2 0.2 {}
 T {latch windows and strobes} 1100 820 0 0 0.25 0.25 {}
 C {clkgen_window.sym} 1200 900 0 0 {name=xwindow_1}
 C {lab_pin.sym} 1120 880 0 0 {name=l101 sig_type=std_logic lab=b_tap0}

@@ -8,13 +8,15 @@ K {}
 V {}
 S {}
 E {}
-T {clkgen_decode} 40 -320 0 0 0.4 0.4 {}
+T {clkgen_decode} 40 -640 0 0 0.4 0.4 {}
 T {Each output is low, and its phase on, from the arrival of tap 5 until its own tap falls after
-the next clock edge. Tap 5 sits at the output end of every stack. All pfets are L=0.25 for power-down leakage.} 40 -280 0 0 0.2 0.2 {}
+the next clock edge. off4 sees tap 5 through the hold start delay, so the hold of one channel starts
+well after the other's has ended. Tap 5 sits at the output end of every stack. All pfets are L=0.25
+for power-down leakage.} 40 -600 0 0 0.2 0.2 {}
 T {off0, sum and shared switch} 80 -200 0 0 0.2 0.2 {}
 T {off2, bottom plate} 380 -200 0 0 0.2 0.2 {}
 T {off3, input switch and amplify} 680 -200 0 0 0.2 0.2 {}
-T {off4, hold} 980 -200 0 0 0.2 0.2 {}
+T {off4, hold} 1000 -200 0 0 0.2 0.2 {}
 T {W=2, each output drives
 the line pull-downs of a booster} 1220 -40 0 0 0.2 0.2 {}
 N 120 -130 1140 -130 {}
@@ -98,7 +100,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad=0.58
 C {lab_pin.sym} 840 0 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 820 80 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 80 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 0 0 0 {name=l17 sig_type=std_logic lab=tap5}
 C {ipin.sym} 940 80 0 0 {name=p8 lab=tap4}
 C {opin.sym} 1200 -50 0 0 {name=p9 lab=off4}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M15 L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -135,5 +136,29 @@ C {lab_pin.sym} 520 350 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 500 450 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {opin.sym} 600 400 0 0 {name=p11 lab=hold}
-C {iopin.sym} 40 -380 0 1 {name=p12 lab=vdd}
-C {iopin.sym} 40 -350 0 1 {name=p13 lab=vss}
+C {iopin.sym} 40 -700 0 1 {name=p12 lab=vdd}
+C {iopin.sym} 40 -670 0 1 {name=p13 lab=vss}
+T {hold start delay, 1.1 ns at tt and 1.5 ns at ss_cold, so the reset of the
+S&H OTA inputs in sha_core conducts between holds. The L=4 nfet slows
+the rising edge only, and the hold still ends with tap 4.} 720 -480 0 0 0.2 0.2 {}
+N 740 -320 780 -320 {}
+N 780 -370 780 -270 {}
+N 820 -340 820 -300 {}
+N 820 -320 900 -320 {}
+N 900 -370 900 -270 {}
+N 940 -340 940 -300 {}
+N 940 -320 980 -320 {}
+N 980 -320 980 -100 {}
+C {lab_pin.sym} 740 -320 0 0 {name=l30 sig_type=std_logic lab=tap5}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -370 0 0 {name=M22 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -400 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -370 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -270 0 0 {name=M21 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -240 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -270 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -370 0 0 {name=M24 L=0.25 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 -400 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 -370 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -270 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 -240 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 -270 0 1 {name=l38 sig_type=std_logic lab=vss}
