@@ -42,8 +42,8 @@ T {drives the top switch gate,
 pfet L=0.25 for leakage} 140 -180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=SP L=0.15 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=247 ps=267.5 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {top switch, body on vrefp for a lower threshold,
-61 Ohm at ss_cold, gate 0.5 V above source when off} 360 -100 0 0 0.15 0.15 {}
+61 Ohm at ss_cold, gate 0.5 V above source when off} 440 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=SN L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 200 0 1 {name=l1 lab=vss}
 T {bottom switch, 67 Ohm at ss_cold,
-gate 0.65 V below source when off} 360 210 0 0 0.15 0.15 {}
+gate 0.65 V below source when off} 440 190 0 0 0.15 0.15 {}

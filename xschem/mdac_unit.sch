@@ -116,7 +116,7 @@ C {lab_pin.sym} 680 270 0 1 {name=l6 lab=vss}
 T {to vrp, a pfet conducts at 1.15 V
 to vrn, an nfet conducts at 0.65 V} 620 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 140 0 0 {name=Cdp W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {25 fF half unit} 820 120 0 0 0.15 0.15 {}
+T {25 fF half unit} 700 95 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 200 0 0 {name=Msp L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 200 0 1 {name=l7 lab=vss}
 T {sampling switch, 1 um is ample
@@ -135,6 +135,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 660 730 0 0 {name=Mdnn L=0.15 W=1 nf=1 mult=1 ad=
 C {lab_pin.sym} 680 730 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 680 760 0 1 {name=l12 lab=vrn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=Cdn W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {25 fF half unit} 820 580 0 0 0.15 0.15 {}
+T {25 fF half unit} 700 555 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 660 0 0 {name=Msn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 660 0 1 {name=l13 lab=vss}
