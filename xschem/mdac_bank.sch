@@ -10,7 +10,7 @@ S {}
 E {}
 T {mdac_bank} 0 -1080 0 0 0.5 0.5 {}
 T {Each half of the array is Cf (two units) and 14 DAC units on the summing rails sump and sumn.
-While samp is high the bottom plates track shp and shn against vsum. While amp is high Cf flips onto
+While samp is high the capacitors track shp and shn against vsum. While amp is high Cf flips onto
 the output, the summing nodes go to the OTA inputs and each unit drives its latched decision.} 0 -1020 0 0 0.2 0.2 {}
 T {ports} 0 -940 0 0 0.25 0.25 {}
 T {phase buffers} 270 -840 0 0 0.25 0.25 {}

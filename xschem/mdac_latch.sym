@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* mdac_latch.sym   decision latch, drawn as a slice of the array
+* mdac_latch.sym   decision latch drawn as an array slice
 * ----------------------------------------------------------------------------
 }
 G {}

@@ -9,7 +9,7 @@ V {}
 S {}
 E {}
 T {mdac_phase} 40 -300 0 0 0.4 0.4 {}
-T {ph_nd follows ph_n two slow stages later, so a booster's bottom plate is released after its gate} 40 -250 0 0 0.2 0.2 {}
+T {ph_nd follows ph_n two slow stages later, so a booster grounds its capacitor only after its gate has discharged} 40 -250 0 0 0.2 0.2 {}
 N 80 -140 440 -140 {}
 N 80 140 440 140 {}
 N 40 0 80 0 {}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* mdac_unit.sym   one DAC unit, drawn as a slice of the array
+* mdac_unit.sym   one DAC unit drawn as an array slice
 * ----------------------------------------------------------------------------
 }
 G {}
