@@ -177,9 +177,11 @@ detector. The table lists what the review found and what was done.
        383 to 399 mV above tap 16 at 150 to 250 ns and 13 mV above it at the eighth
        edge.
      - serious
-     - Not fixed in this change. The clamp must go to a level that can take the
-       start-up current, or the folding sources must stay off until ``cmref`` settles.
-     - ``wake`` at every corner (listed in ``signoff/pending`` where it misses).
+     - Fixed after this review. The hold clamps tie both OTAs' outputs to the ``vcm``
+       input, which comes through 50 Ohm and takes the start-up current, so tap 16
+       stays at its level (failure note 22). This adds a load on ``vcm`` during the
+       hold only.
+     - ``wake`` and ``wake_code_error`` at every corner, ``cm_error`` from ``settle``.
    * - 22
      - The CMFB phases came from the boosted ``m1_sum_bst`` and ``m2_sum_bst``, which
        reach 3.13 V at ff_hot, and drove ordinary logic gates. Their nfets saw about

@@ -264,3 +264,31 @@ wrong at 3 of 24 edges (8 read as 59, 16 as 28). The same gate netlist alone, wi
 clean inputs and a 0.5 ns clock edge, gives every one of 121 codes right. The cause is
 not found. The ramp and wake decks stay on the d_cosim logic, and the failure stands in
 ``signoff/pending`` until the logic is signed off as gates with its own flow.
+
+28. Gap between holds too short for the OTA input reset
+=======================================================
+
+The incoming hold started when tap 5 of its delay chain arrived, 0.45 ns after the other
+hold ended at ss_cold (0.83 ns at tt), so NOR(``ha``, ``hb``) in ``sha_core`` never
+switched, the input reset never conducted, and channel A's gain came out 4.8 to 5.0 %
+above channel B's (``gain`` at ss_cold, two mismatch samples). Each phase decode of
+``clkgen`` now feeds tap 5 to its hold gate through two inverters, the first with an
+L = 4 um nfet, which slows only the start of the hold. The gap is 1.96 ns at ss_cold
+and 1.98 ns at tt, and every margin and order check of the ``clkgen`` bench holds at
+the four corners and at 49 to 51 % duty. The mismatch at ss_cold only fell to 2.6 to
+3.5 %, and a 3.6 ns gap (L = 8 um) gave 3.1 %, so the rest has another cause: the
+transmission gate itself, whose on-resistance at the 1.1 V summing level is about
+2 kOhm at ss_cold (a DC sweep of the W = 24 um pair at 1.62 V and -40 C), where the
+pfet alone conducts.
+
+29. Comparator offset moved by a new device order
+=================================================
+
+After the ladder and the MDAC bank were drawn again as levels of leaves, the same
+comparator circuit (netgen match) gave a 3 sigma offset of -13.47 mV over 30 samples at
+tt against -10.29 mV before, which misses the 12 mV row. The kit's mismatch draws are
+taken in netlist device order, so a new order hands them to other devices, and the
+row's margin lies inside the spread of a 30-sample estimate. The comparator's devices
+are kept in their old order, which does not bring the draws back, because the ladder
+ahead of them changed. The figure of this release is the one of its CI run, and the
+margin needs larger input pairs or a 300-sample check.

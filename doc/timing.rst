@@ -33,7 +33,7 @@ time of every event and its margin to the next edge.
      - R+4 to F+1.5, F+4 to R+1.5 ns
      - S&H channel bottom-plate switches
    * - ha/ha_bst, hb/hb_bst
-     - F+4 to R+3.2, R+4 to F+3.2 ns
+     - F+5 to R+3.2, R+5 to F+3.2 ns
      - S&H hold switches, output side and summing side
    * - m1_sum_bst, m2_sum_bst
      - R+4 to F+0.3, F+4 to R+0.3 ns
@@ -62,10 +62,13 @@ time of every event and its margin to the next edge.
 
 The clkgen bench at tt places the shared-switch opening at +0.80 ns, the comparator clock
 at +1.60 ns, the channel bottom-plate opening at +2.39 ns, the input switches at +3.48 ns
-and the end of the hold at +4.18 ns. Every rise of the next phase comes at +5.2 to +5.6 ns.
+and the end of the hold at +4.18 ns. Every rise of the next phase comes at +5.2 to +5.6 ns, except the start of the
+incoming hold, which a delay in the phase decode holds back by a further 1.1 ns.
 At ss_cold the same events come at +1.18, +2.25, +3.60, +5.24 and +6.35 ns, and the next
 phases rise at +7.1 to +7.7 ns. The gap between the end of one hold and the start of the
-other is 0.83 ns at tt and 0.45 ns at ss_cold (``hb`` falling to ``ha`` rising). The late
+other is 1.98 ns at tt and 1.96 ns at ss_cold (``hb`` falling to ``ha`` rising, the
+shorter swap), because a delay in each phase decode holds back the start of the incoming
+hold, so the OTA input reset has time to conduct. The late
 events (latch close, clk_dig, comparator reset) stay 67.4 ns or more ahead of the next
 edge at every corner and at 49 % and 51 % duty, so the order holds everywhere. These
 figures come from ``signoff sim signoff/rigpipe6.toml clkgen`` at each corner, run on
