@@ -276,10 +276,17 @@ above channel B's (``gain`` at ss_cold, two mismatch samples). Each phase decode
 L = 4 um nfet, which slows only the start of the hold. The gap is 1.96 ns at ss_cold
 and 1.98 ns at tt, and every margin and order check of the ``clkgen`` bench holds at
 the four corners and at 49 to 51 % duty. The mismatch at ss_cold only fell to 2.6 to
-3.5 %, and a 3.6 ns gap (L = 8 um) gave 3.1 %, so the rest has another cause: the
-transmission gate itself, whose on-resistance at the 1.1 V summing level is about
-2 kOhm at ss_cold (a DC sweep of the W = 24 um pair at 1.62 V and -40 C), where the
-pfet alone conducts.
+3.5 %, and a 3.6 ns gap (L = 8 um) gave 3.1 %. The transmission gate itself is weak
+there: a DC sweep of the W = 24 um pair at 1.62 V and -40 C gives about 2 kOhm at
+1.1 V, where the pfet alone conducts. A copy of the netlist with a W = 60 um pfet and a
+stronger ``gap_b`` inverter took the nominal mismatch at ss_cold from 4.38 to 2.76 %,
+but the memory figure of the ``gain`` bench (the share of the other channel's previous
+sample in a hold) only from 3.72 to 3.52 %, against 0.065 % at tt. So the reset is not
+the main cause at ss_cold, and the wider pfet was not taken. The ``ron`` run of the same
+day reads ``vsum`` at 0.88 V at ss_cold (the plan wants about 1.1 V) and ``ps_bst`` at
+only 2.12 V, so the shared bottom-plate switch has 2.4 kOhm at 1.1 V and 14.7 kOhm at
+1.2 V. That is the lead for the next attempt, not a proven cause. The ``sha_memory``
+row (at most 0.5 %) and the ``ramp`` at ss_cold stay in ``signoff/pending``.
 
 29. Comparator offset moved by a new device order
 =================================================
