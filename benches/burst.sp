@@ -4,7 +4,9 @@
 * ----------------------------------------------------------------------------
 * The first burst starts from the off state's operating point and gives 16
 * codes. The second wake-up starts from what the burst and 1.2 us of
-* power-down leave on the CMFB, booster and bias nodes.
+* power-down leave on the CMFB, booster and bias nodes. The current from the
+* supply, references and common mode goes to the data, and the figure script
+* takes the burst's charge and the current after it from there.
 .include spice/sha.sp
 .include spice/mdac.sp
 .include spice/flash1.sp
@@ -27,14 +29,6 @@ vinn inn_src 0 {vcm - 0.5 * vdc}
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk en code5 code4 code3 code2 code1 code0 code_ch
 + valid adc_top
 
-* charge of one burst and current after it, supply, references and common mode
-.meas tran burst_q integ par('-(i(vsupply) + i(vrefp_src) + i(vrefn_src) + i(vcm_src))')
-+ from={en_at} to={en_off + 100n}
-.meas tran off_a avg par('-(i(vsupply) + i(vrefp_src) + i(vrefn_src) + i(vcm_src))')
-+ from={en_again - 500n} to={en_again}
-.meas tran burst_nc param='1e9 * burst_q'
-.meas tran off_ua   param='1e6 * off_a'
-
 * KLU runs this size of circuit about 1.6 times faster than the default solver
 .options klu
 .tran 2n 4.9u
@@ -46,6 +40,7 @@ save clk en vinp vinn xdut.xcore.ps_bst code5 code4 code3 code2 code1 code0 code
 run
 let vid = v(vinp) - v(vinn)
 let ps_bst = v(xdut.xcore.ps_bst)
-wrdata burst.dat clk en vid ps_bst code5 code4 code3 code2 code1 code0 code_ch valid
+let supply = -(vsupply#branch + vrefp_src#branch + vrefn_src#branch + vcm_src#branch)
+wrdata burst.dat clk en vid ps_bst supply code5 code4 code3 code2 code1 code0 code_ch valid
 .endc
 .end

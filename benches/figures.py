@@ -216,6 +216,21 @@ def wake_figures(columns, vdd):
 
 # ---------------------------------------------------------------- burst
 MIN_BURST_CODES = 6
+CHARGE_TAIL = 100e-9      # the burst's charge runs on past en falling
+OFF_WINDOW = 500e-9       # power-down current, ending OFF_GUARD before the second enable
+OFF_GUARD = 10e-9
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral of a sampled record between two times."""
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise DataError("integral from %g to %g lies outside the record" % (start, stop))
+    inside = [i for i in range(len(times)) if start < times[i] < stop]
+    points = [(start, value_at(times, values, start))]
+    points += [(times[i], values[i]) for i in inside]
+    points.append((stop, value_at(times, values, stop)))
+    return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+
 
 
 def burst_figures(columns, vdd):
@@ -242,6 +257,12 @@ def burst_figures(columns, vdd):
     if good < MIN_BURST_CODES:
         raise DataError("only %d valid codes after the second enable" % good)
     result = {"valid_codes": good, "max_error_lsb": worst}
+    if "supply" in columns:
+        charge = integral(times, columns["supply"], rises[0], falls[0] + CHARGE_TAIL)
+        off_end = rises[1] - OFF_GUARD
+        rest = integral(times, columns["supply"], off_end - OFF_WINDOW, off_end) / OFF_WINDOW
+        result["burst_nc"] = round(charge * 1e9, 4)
+        result["off_ua"] = round(rest * 1e6, 4)
     if worst <= 1:
         result["wake2_ns"] = round((valid_rises[0] - rises[1]) * 1e9, 2)
     return result

@@ -254,7 +254,8 @@ def burst_record(code_of_edge, valid_windows, en_windows, edges=50):
         codes.append(code_of_edge(edge) if is_valid else 0)
         times.append(t)
         t += step
-    columns = {"time": times, "clk": clock, "en": en, "vid": vid, "valid": valid, "ps_bst": gate}
+    columns = {"time": times, "clk": clock, "en": en, "vid": vid, "valid": valid, "ps_bst": gate,
+               "supply": [1e-3 if level > 0 else 0.1e-6 for level in en]}
     for bit in range(6):
         columns["code%d" % bit] = [VDD if (c >> bit) & 1 else 0.0 for c in codes]
     return columns
@@ -285,3 +286,16 @@ def test_burst_miss_prints_the_error_and_no_wake_time():
     result = figures.burst_figures(columns, VDD)
     assert result["max_error_lsb"] == 2
     assert "wake2_ns" not in result
+
+
+def test_burst_charge_and_off_current():
+    ideal = figures.ideal_code(0.3672)
+    columns = burst_record(lambda edge: ideal, [(650e-9, 2.25e-6), (3.9e-6, 1.0)], EN_WINDOWS)
+    result = figures.burst_figures(columns, VDD)
+    assert result["burst_nc"] == pytest.approx(2.1, abs=0.002)
+    assert result["off_ua"] == pytest.approx(0.1, abs=0.001)
+
+
+def test_integral_outside_the_record_fails():
+    with pytest.raises(figures.DataError):
+        figures.integral([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
