@@ -95,3 +95,36 @@ clean:
 .PHONY: leakage
 leakage: build
 	signoff sim $(CONFIG) leakage --corner ff_hot
+
+# Each block's shortest bench at the crossings of supply, temperature and
+# passives that the locked corners miss, recorded in doc/crossings.rst. Every
+# run logs its exit status and the loop goes on, so a miss is recorded too.
+CROSSINGS     := ss_cold_rclow ss_hot_rclow ff_hot_1v62 ff_cold_1v62 ff_cold_rchigh ff_hot_rchigh
+CROSS_BENCHES := sha_loop mdac_loop startup clkgen cmp_offset gain settle
+
+.PHONY: crossings
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	date > build/crossings/date
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSS_BENCHES); do \
+	    case $$bench in \
+	      clkgen)          extra="--at duty=0.5" ;; \
+	      cmp_offset|gain) extra="--samples 0" ;; \
+	      *)               extra="" ;; \
+	    esac; \
+	    command="signoff sim signoff/crossings.toml $$bench --corner $$corner -j 2 $$extra --out build/crossings/$$bench-$$corner"; \
+	    echo "$$command"; \
+	    { echo "command: $$command"; $$command 2>&1; echo "exit status: $$?"; } > build/crossings/$$bench-$$corner.log; \
+	    tail -n 1 build/crossings/$$bench-$$corner.log; \
+	  done; \
+	done
+	python3 tools/crossings_doc.py build/crossings doc/crossings.rst
+
+# Switch on-resistance over the channel levels at ss_cold, recorded in
+# doc/ron.rst
+.PHONY: ron
+ron: build
+	date > build/ron.date
+	signoff sim signoff/crossings.toml ron --corner ss_cold -j 2 --out build/ron
+	python3 tools/crossings_doc.py --ron build/ron doc/ron.rst
