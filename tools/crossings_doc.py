@@ -168,11 +168,12 @@ def crossings(folder, output):
     text += title("rigpipe6 corner crossings", "=")
     text += [
         "The four locked corners (tt, ss_cold, ss_hot and ff_hot) hold each process corner at one",
-        "supply and pair slow transistors with high resistors and capacitors. The specification's",
-        "ranges (1.62 to 1.98 V, -40 to 105 C) also allow the crossings listed below, where the",
-        "passives or the supply go against the transistors. The shortest bench of every block was",
-        "run once at each crossing, outside CI, from ``signoff/crossings.toml``, a configuration that",
-        "includes ``signoff/rigpipe6.toml`` and is never given to ``signoff run``.",
+        "supply, and pair slow transistors with high resistors and capacitors and fast transistors",
+        "with low ones. The specification's ranges (1.62 to 1.98 V, -40 to 105 C) also allow the",
+        "crossings listed below, where the passives or the supply go against the transistors. The",
+        "shortest bench of every block was run once at each crossing, outside CI, from",
+        "``signoff/crossings.toml``, a configuration that includes ``signoff/rigpipe6.toml`` and is",
+        "never given to ``signoff run``.",
         "",
     ]
 
