@@ -102,3 +102,39 @@ leakage: build
 .PHONY: burst
 burst: build
 	signoff sim signoff/burst.toml burst --corner tt,ff_hot -j 2 --out build/signoff/burst
+
+# Each block's shortest bench at the crossings of supply, temperature and
+# passives that the locked corners miss, recorded in doc/crossings.rst. Every
+# run logs its exit status and the loop goes on, so a miss is recorded too.
+CROSSINGS     := ss_cold_rclow ss_hot_rclow ff_hot_1v62 ff_cold_1v62 ff_cold_rchigh ff_hot_rchigh
+CROSS_BENCHES := sha_loop mdac_loop startup clkgen cmp_offset gain settle
+
+.PHONY: crossings
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	date > build/crossings/date
+	$(MAKE) $(addprefix crossings-,$(CROSSINGS))
+	python3 tools/crossings_doc.py build/crossings doc/crossings.rst
+
+# One corner's benches in turn, so `make -j 3 crossings` runs three corners at once
+.PHONY: $(addprefix crossings-,$(CROSSINGS))
+$(addprefix crossings-,$(CROSSINGS)): crossings-%:
+	@for bench in $(CROSS_BENCHES); do \
+	  case $$bench in \
+	    clkgen)          extra="--at duty=0.5" ;; \
+	    cmp_offset|gain) extra="--samples 0" ;; \
+	    *)               extra="" ;; \
+	  esac; \
+	  command="signoff sim signoff/crossings.toml $$bench --corner $* -j 2 $$extra --out build/crossings/$$bench-$*"; \
+	  echo "$$command"; \
+	  { echo "command: $$command"; $$command 2>&1; echo "exit status: $$?"; } > build/crossings/$$bench-$*.log; \
+	  tail -n 1 build/crossings/$$bench-$*.log; \
+	done
+
+# Switch on-resistance over the channel levels at ss_cold, recorded in
+# doc/ron.rst
+.PHONY: ron
+ron: build
+	date > build/ron.date
+	signoff sim signoff/crossings.toml ron --corner ss_cold -j 2 --out build/ron
+	python3 tools/crossings_doc.py --ron build/ron doc/ron.rst
