@@ -103,8 +103,8 @@ save xdut.pa_bp_bst xdut.pb_bp_bst xdut.ha_bst xdut.hb_bst xdut.ps_bst
 save xdut.m1_sum_bst xdut.m2_sum_bst xdut.m1_amp_bst xdut.m2_amp_bst
 save xdut.xmdac.xbank1.bg_s_p xdut.xmdac.xbank1.bg_s_n xdut.xmdac.xbank2.bg_s_p xdut.xmdac.xbank2.bg_s_n
 save xdut.xmdac.xbank1.bg_f_p xdut.xmdac.xbank1.bg_f_n xdut.xmdac.xbank2.bg_f_p xdut.xmdac.xbank2.bg_f_n
-foreach unit 1 2 3 4 5 6 7
-  save xdut.xmdac.xbank1.x$unit xdut.xmdac.xbank1.y$unit xdut.xmdac.xbank1.x{$unit}_n xdut.xmdac.xbank1.y{$unit}_n
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  save xdut.xmdac.xbank1.xu{$unit}.x xdut.xmdac.xbank1.xu{$unit}.y xdut.xmdac.xbank1.xu{$unit}.x_n xdut.xmdac.xbank1.xu{$unit}.y_n
 end
 foreach switch sha_input sha_hold_out sha_bottom sha_hold_sum sha_shared sha_reset_n sha_reset_p mdac_sample mdac_feedback mdac_sum mdac_amp dac_up dac_down
   save vd_{$switch}#branch
@@ -164,16 +164,16 @@ let drive_m2_amp = vecmin(v(xdut.m2_amp_bst) * win_a + big * (1 - win_a))
 * the lower pfet gates and the lowest of the higher nfet gates.
 let dac_up_gate = 0
 let dac_down_gate = big
-foreach unit 1 2 3 4 5 6 7
-  let x = v(xdut.xmdac.xbank1.x$unit)
-  let y = v(xdut.xmdac.xbank1.y$unit)
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let x = v(xdut.xmdac.xbank1.xu{$unit}.x)
+  let y = v(xdut.xmdac.xbank1.xu{$unit}.y)
   let lower = (x + y - abs(x - y)) / 2
   let level = vecmax(lower * win_b)
   if level > dac_up_gate
     let dac_up_gate = level
   end
-  let x = v(xdut.xmdac.xbank1.x{$unit}_n)
-  let y = v(xdut.xmdac.xbank1.y{$unit}_n)
+  let x = v(xdut.xmdac.xbank1.xu{$unit}.x_n)
+  let y = v(xdut.xmdac.xbank1.xu{$unit}.y_n)
   let higher = (x + y + abs(x - y)) / 2
   let level = vecmin(higher * win_b + big * (1 - win_b))
   if level < dac_down_gate

@@ -157,7 +157,7 @@ C {lab_pin.sym} 600 -740 0 0 {name=l17 lab=shp}
 C {lab_pin.sym} 600 -700 0 0 {name=l18 lab=samp}
 C {lab_pin.sym} 600 -680 0 0 {name=l19 lab=samp_n}
 C {lab_pin.sym} 600 -660 0 0 {name=l20 lab=samp_nd}
-C {lab_wire.sym} 850 -700 0 0 {name=l21 lab=bgp}
+C {lab_wire.sym} 850 -700 0 0 {name=l21 lab=bg_s_p}
 C {mdac_boost.sym} 700 -500 0 0 {name=xbfp}
 C {lab_pin.sym} 700 -580 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 700 -420 0 0 {name=l23 lab=vss}
@@ -172,8 +172,10 @@ C {lab_pin.sym} 600 -340 0 0 {name=l30 lab=shn}
 C {lab_pin.sym} 600 -300 0 0 {name=l31 lab=samp}
 C {lab_pin.sym} 600 -280 0 0 {name=l32 lab=samp_n}
 C {lab_pin.sym} 600 -260 0 0 {name=l33 lab=samp_nd}
-C {lab_wire.sym} 850 -300 0 0 {name=l34 lab=bgn}
+C {lab_wire.sym} 850 -300 0 0 {name=l34 lab=bg_s_n}
 C {mdac_boost.sym} 700 -100 0 0 {name=xbfn}
+C {lab_wire.sym} 830 -500 0 0 {name=l21f lab=bg_f_p}
+C {lab_wire.sym} 830 -100 0 0 {name=l34f lab=bg_f_n}
 C {lab_pin.sym} 700 -180 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 700 -20 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 600 -140 0 0 {name=l37 lab=outn}
@@ -199,8 +201,8 @@ C {lab_pin.sym} 1100 -220 0 1 {name=l54 lab=amp_bst}
 C {lab_pin.sym} 1200 -240 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1200 -180 0 0 {name=l56 lab=shp}
 C {lab_pin.sym} 1200 -160 0 0 {name=l57 lab=shn}
-C {lab_pin.sym} 1200 -140 0 0 {name=l58 lab=bgp}
-C {lab_pin.sym} 1200 -120 0 0 {name=l59 lab=bgn}
+C {lab_pin.sym} 1200 -140 0 0 {name=l58 lab=bg_s_p}
+C {lab_pin.sym} 1200 -120 0 0 {name=l59 lab=bg_s_n}
 C {lab_pin.sym} 1200 -100 0 0 {name=l60 lab=vrp}
 C {lab_pin.sym} 1200 -80 0 0 {name=l61 lab=vrn}
 C {lab_pin.sym} 1200 -60 0 0 {name=l62 lab=amp}

@@ -138,3 +138,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=Cdn W=3.4 L=3.4 MF=1 model=c
 T {25 fF half unit} 700 555 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 660 0 0 {name=Msn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 660 0 1 {name=l13 lab=vss}
+C {lab_wire.sym} 270 100 0 0 {name=l14 lab=x}
+C {lab_wire.sym} 510 170 0 0 {name=l15 lab=x_n}
+C {lab_wire.sym} 740 170 0 0 {name=l16 lab=d_p}
+C {lab_wire.sym} 270 560 0 0 {name=l17 lab=y}
+C {lab_wire.sym} 530 630 0 0 {name=l18 lab=y_n}
+C {lab_wire.sym} 740 630 0 0 {name=l19 lab=d_n}
