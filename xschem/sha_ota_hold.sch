@@ -10,7 +10,8 @@ S {}
 E {}
 T {sha_ota_hold} 0 -400 0 0 0.4 0.4 {}
 T {While hold is high the outputs sit at vcm and every CMFB capacitor plate is at its refresh level.
-The gth switches keep the same levels from the first ib current until hold takes over.} 0 -350 0 0 0.2 0.2 {}
+Once ib flows the boosted gth switches join them until hold ends, because at ss_cold the static
+switches do not conduct at the CMFB bias level.} 0 -350 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -260 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -230 0 1 {name=p2 lab=vss}
 C {ipin.sym} 0 -200 0 0 {name=p3 lab=hold}
