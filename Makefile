@@ -4,7 +4,11 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES   := sha_core sha_ota mdac_bank mdac_ota comparator ladder bias clkgen
+LEAVES   := sha_core sha_ota mdac_bank mdac_ota comparator ladder bias clkgen \
+            clkgen_booster clkgen_booster_ps clkgen_decode clkgen_delay_line \
+            clkgen_enable clkgen_gate clkgen_strobes clkgen_window \
+            mdac_unit mdac_latch mdac_boost mdac_fb mdac_phase mdac_inv \
+            ladder_switch ladder_segment ladder_top
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/rigpipe6.toml
 
