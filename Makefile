@@ -8,7 +8,9 @@ LEAVES   := sha_core sha_ota mdac_bank mdac_ota comparator ladder bias clkgen \
             clkgen_booster clkgen_booster_ps clkgen_decode clkgen_delay_line \
             clkgen_enable clkgen_gate clkgen_strobes clkgen_window \
             mdac_unit mdac_latch mdac_boost mdac_fb mdac_phase mdac_inv \
-            ladder_switch ladder_segment ladder_top
+            ladder_switch ladder_segment ladder_top \
+            sha_ota_core sha_ota_cmfb sha_ota_hold sha_ota_run \
+            mdac_ota_core mdac_ota_cmfb mdac_ota_hold mdac_ota_run ota_booster
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/rigpipe6.toml
 
