@@ -10,7 +10,8 @@ LEAVES   := sha_core sha_ota mdac_bank mdac_ota comparator ladder bias clkgen \
             mdac_unit mdac_latch mdac_boost mdac_fb mdac_phase mdac_inv \
             ladder_switch ladder_segment ladder_top \
             sha_ota_core sha_ota_cmfb sha_ota_hold sha_ota_run \
-            mdac_ota_core mdac_ota_cmfb mdac_ota_hold mdac_ota_run ota_booster
+            mdac_ota_core mdac_ota_cmfb mdac_ota_hold mdac_ota_run ota_booster \
+            sha_phase sha_boost sha_cap sha_gap sha_centre
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/rigpipe6.toml
 
