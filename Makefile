@@ -124,6 +124,7 @@ crossings: build
 	python3 tools/crossings_doc.py build/crossings doc/crossings.rst
 
 # One corner's benches in turn, so `make -j 3 crossings` runs three corners at once
+# (CROSS_BENCHES="sha_loop mdac_loop" reruns only those, keeping the other logs)
 .PHONY: $(addprefix crossings-,$(CROSSINGS))
 $(addprefix crossings-,$(CROSSINGS)): crossings-%:
 	@for bench in $(CROSS_BENCHES); do \
@@ -134,7 +135,7 @@ $(addprefix crossings-,$(CROSSINGS)): crossings-%:
 	  esac; \
 	  command="signoff sim signoff/crossings.toml $$bench --corner $* -j 2 $$extra --out build/crossings/$$bench-$*"; \
 	  echo "$$command"; \
-	  { echo "command: $$command"; $$command 2>&1; echo "exit status: $$?"; } > build/crossings/$$bench-$*.log; \
+	  { echo "command: $$command"; echo "started: $$(date)"; $$command 2>&1; echo "exit status: $$?"; } > build/crossings/$$bench-$*.log; \
 	  tail -n 1 build/crossings/$$bench-$*.log; \
 	done
 

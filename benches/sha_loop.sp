@@ -166,8 +166,12 @@ meas ac cmph find tcm_ph at=cmugf
 if ugf < 0 or ph > 999 or gbw < 0 or gain < -999 or cmugf < 0 or cmph > 999
   set ok = 0
 end
+* cph unwraps the phase from the lowest frequency, so the margin is
+* folded into -180 to 180 degrees
 let pm = 180 + ph
+let pm = pm - 360 * floor((pm + 180) / 360)
 let cmpm = 180 + cmph
+let cmpm = cmpm - 360 * floor((cmpm + 180) / 360)
 echo state0 pm $&pm cmpm $&cmpm ugf $&ugf gbw $&gbw gain $&gain cmugf $&cmugf
 let w = $pm_worst
 if pm < w
@@ -242,8 +246,12 @@ meas ac cmph find tcm_ph at=cmugf
 if ugf < 0 or ph > 999 or gbw < 0 or gain < -999 or cmugf < 0 or cmph > 999
   set ok = 0
 end
+* cph unwraps the phase from the lowest frequency, so the margin is
+* folded into -180 to 180 degrees
 let pm = 180 + ph
+let pm = pm - 360 * floor((pm + 180) / 360)
 let cmpm = 180 + cmph
+let cmpm = cmpm - 360 * floor((cmpm + 180) / 360)
 echo state1 pm $&pm cmpm $&cmpm ugf $&ugf gbw $&gbw gain $&gain cmugf $&cmugf
 let w = $pm_worst
 if pm < w

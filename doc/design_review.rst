@@ -30,8 +30,8 @@ by a second reading of the plan.
        boosted gates from ``clkgen``, the summing node sits at ``vsum`` (about 1.1 V).
        The MDAC DAC splits each unit into two halves switched to ``vrp`` by a pfet or to
        ``vrn`` by an nfet, so no DAC switch sits at tap 16.
-     - Switch on-resistance sweep at ss_cold, 1.62 V (not built yet, listed in
-       ``signoff/pending``); ``ramp`` at ss_cold.
+     - Switch on-resistance sweep at ss_cold, 1.62 V (``doc/ron.rst``), which finds the
+       S&H hold and reset switches short of their allowance; ``ramp`` at ss_cold.
    * - 2
      - Late clock events at mid-phase reach the next edge at ss.
      - serious
@@ -166,10 +166,12 @@ detector. The table lists what the review found and what was done.
        1.049 against 1.000 for channel B. Even a full pulse gives the nfet at most
        0.76 V of gate drive at the summing node.
      - serious
-     - Not fixed in this change. The reset needs boosted nfets and a phase of its own
-       from ``clkgen``, with a window of at least 1.5 ns at ss_cold.
-     - ``ramp`` at ss_cold (listed in ``signoff/pending``). The ``gain`` row runs its
-       mismatch samples at tt only.
+     - Partly fixed. ``clkgen`` delays the start of each hold, so the gap is 1.96 ns at
+       ss_cold and the reset conducts (failure note 28). The S&H memory at ss_cold only
+       fell from 4.8 to about 4 %, so the main cause lies elsewhere, and the case stays
+       open.
+     - ``clkgen`` prints the gap; ``gain`` prints the memory under the ``sha_memory``
+       row; ``ramp`` at ss_cold. Both rows are in ``signoff/pending``.
    * - 21
      - While the CMFB hold lasts, the OTA outputs are clamped onto ladder tap 16 and
        push their start-up current into it. At ff_hot tap 16 rises to 1.46 V before the
@@ -190,3 +192,101 @@ detector. The table lists what the review found and what was done.
      - ``clkgen`` now brings out ``cma`` and ``cmb``, the unboosted inputs of those two
        boosters, with the same edges one gate earlier.
      - Reading of the ``clkgen`` and OTA netlists.
+
+3. Review of the first cut
+==========================
+
+The first cut of the whole converter was reviewed by running CI on a clean clone,
+rerunning the ``gain`` and ``settle`` benches at tt with inner nodes saved, reading
+every leaf netlist and rendering the schematics. The table gives each of its findings
+(R1 to R10), the fix taken and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Every schematic was a generated device grid joined by net labels, and
+       ``clkgen`` and ``mdac_bank`` were whole subsystems in one leaf.
+     - serious
+     - The schematic writer is gone. Every leaf is drawn again with wires, and
+       ``clkgen``, ``mdac_bank``, ``ladder``, ``sha_core``, ``sha_ota`` and ``mdac_ota``
+       are levels of small drawn leaves. Each new netlist was compared with the old one
+       in netgen, schematic against schematic, and matched uniquely. The new device order
+       moves the mismatch draws (failure note 29).
+     - ``[library] cells`` lists every leaf, and ``make netlists`` builds each of them.
+       The LVS of ``sha_core`` in ``signoff/sha_core.toml`` reads the drawn level.
+   * - R2
+     - The ramp missed by 9 LSB: each hold kept 0.127 of the other channel's previous
+       sample, and the OTA output common modes sat 44 to 144 mV above tap 16.
+     - serious
+     - The OTA inputs are reset between holds and each CMFB is released only when its
+       bias exists (failure notes 17 to 19), the hold clamps take the OTA start-up
+       current from ``vcm`` (failure note 22), and each hold starts later so that the
+       reset conducts at ss_cold (failure note 28). The memory is about 0.2 % at tt but
+       still about 4 % at ss_cold.
+     - ``sha_memory`` (own row, at most 0.5 %) from ``gain``, and ``cm_error`` from
+       ``settle``. The ss_cold miss of both and of ``ramp`` stands in ``signoff/pending``.
+   * - R3
+     - ``cm_error_mv``, ``threshold13_error_mv`` and ``tap_kick_mv`` were printed but
+       judged by nothing.
+     - moderate
+     - Own rows ``cm_error`` (2 mV), ``threshold_error`` (8 mV) and ``tap_kick`` (3 mV)
+       at every corner.
+     - The three rows. ``tap_kick`` misses at every corner, ``threshold_error`` at tt
+       and ss_cold and ``cm_error`` at ss_hot, each listed in ``signoff/pending``.
+   * - R4
+     - Copied bench sources and stale comments.
+     - minor
+     - ``benches/sources.sp`` holds the supply, references, common mode, clock, enable
+       and input resistors, and sets the half period, clock delay and first edge once.
+     - Every converter deck includes it.
+   * - R5
+     - The wake figure hid a miss, and the ideal quantizer sampled at an assumed 0.3 ns.
+     - moderate
+     - ``wake`` prints ``max_error_lsb`` and ``valid_codes`` always and ``wake_ns`` only
+       when every valid code is within 1 LSB. The ideal quantizer samples where the
+       measured ``ps_bst`` falls through half its high level.
+     - ``wake_code_error`` (own row) at both inputs and every corner.
+   * - R6
+     - Findings 4 and 7 named covers that did not cover them, and the bias fault's
+       patch and its configuration named different rows.
+     - moderate
+     - Findings 4 and 7 say what their benches cover. ``no_bias_startup`` has one
+       ``[[fault]]`` for ``bias_start`` and one for ``bias_ramp``.
+     - Section 1 of this review, ``signoff/rigpipe6.toml``.
+   * - R7
+     - README figures were typed by hand, and the README and the clock notes
+       disagreed on the late-event margin.
+     - minor
+     - Every README figure is copied from the report of the CI run that it names, and
+       ``doc/timing.rst`` takes its margin from the same run.
+     - The README's results table.
+   * - R8
+     - The ramp used 20 of its 25 minutes at ss_hot, and ramps timed out on a busier
+       machine.
+     - serious
+     - The time points of the ramp were measured with and without the co-simulated
+       logic, and the kit-cell logic was tried in its place (failure note 27, wrong
+       codes). The ramp keeps the co-simulated logic, and its time-out is twice its
+       slowest run.
+     - The run times of the CI run, recorded in the README. A ramp under half of the
+       old time-out is not reached.
+   * - R9
+     - The switch on-resistance sweep at ss_cold and 1.62 V was owed.
+     - moderate
+     - ``make ron`` runs the whole converter at ss_cold and sweeps a replica of each
+       switch class at the gate drive that it sees.
+     - ``doc/ron.rst``.
+   * - R10
+     - No bench ran a burst, a power-down and a second wake-up.
+     - serious
+     - ``benches/burst.sp`` and ``signoff/burst.toml`` (``make burst``, outside CI) run
+       16 codes, 1.2 us of power-down and a second wake-up at tt and ff_hot. The first
+       run found valid codes 4 LSB off after the second wake-up (failure note 30).
+     - The burst rows, recorded in the README; the miss stands in ``signoff/pending``.

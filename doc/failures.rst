@@ -299,3 +299,36 @@ row's margin lies inside the spread of a 30-sample estimate. The comparator's de
 are kept in their old order, which does not bring the draws back, because the ladder
 ahead of them changed. The figure of this release is the one of its CI run, and the
 margin needs larger input pairs or a 300-sample check.
+
+30. Valid codes before the common mode settles after a burst
+============================================================
+
+The first ``burst`` run (``make burst`` started on Wed Dec 23 08:32:07 UTC 2026, tt and
+ff_hot) gave its second wake-up's first valid codes 4 LSB off at both corners (51 for
+55, three codes at tt), and its first wake-up, with ``en`` 80 ns after a clock edge, 8
+LSB off at ff_hot (47, then 51, 51, 53, 54 and 54 before 55). A copy of the tt and
+ff_hot decks with inner nets saved shows the S&H output right from the first hold
+(0.366 V for a 0.367 V input), but its common mode 117 to 178 mV below tap 16 at the
+second and third holds after ``run`` rises, and the MDAC residue 0.39 to 0.54 V too
+large for three holds, with its own common mode 100 to 500 mV low. Both common modes
+fall by about half a period at a time, the rate of the switched-capacitor refresh, so
+the first codes come while the CMFBs still settle. ``cmref`` of the S&H OTA is 0.813 V
+at the second release at tt against 0.769 V in steady state, because it rests higher
+during power-down, and 0.684 V at the first release. The ``wake`` bench enables 80 ns
+later in the clock period, where the same codes happen to be within 1 LSB. Not fixed
+yet: ``valid`` four clock edges later would cover every case seen, at a wake-up time of
+about 905 ns, and a faster CMFB start or a ``cmref`` held at its level in power-down
+would remove the cause. The burst rows stand in ``signoff/pending``.
+
+31. Loop benches read the phase margin without folding it
+=========================================================
+
+The ``crossings`` run printed a common-mode phase margin of 421.8 degrees for the S&H
+OTA and 389.1 degrees for the MDAC OTA at ff_cold_rchigh, because ``cph`` unwraps the
+phase from the lowest frequency and the benches added 180 degrees to it as it came.
+Both loop benches now fold the margin into -180 to 180 degrees. Run again, the S&H
+common-mode loop has 64.2 degrees there and the MDAC common-mode loop 23.2 degrees
+(29.1 with the other CMFB phase state), against at least 45, with a crossover of 85 to
+89 MHz instead of about 28 MHz at the other crossings. The locked corners never wrapped
+(80 to 89 degrees at tt). The MDAC CMFB at fast transistors, -40 C and high resistors
+is not fixed yet and stands in ``signoff/pending``.

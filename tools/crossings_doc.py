@@ -106,10 +106,12 @@ def read_runs(folder, corners):
         bench, _, corner = log.stem.partition("-")
         if corner not in corners:
             continue
-        run = {"command": "", "status": None, "rows": [], "figures": {}, "values": {}}
+        run = {"command": "", "started": "", "status": None, "rows": [], "figures": {}, "values": {}}
         for line in log.read_text(errors="replace").splitlines():
             if line.startswith("command: "):
                 run["command"] = line[len("command: "):]
+            elif line.startswith("started: "):
+                run["started"] = line[len("started: "):]
             elif line.startswith("exit status: "):
                 run["status"] = int(line.split(":")[1])
             elif line.startswith("row "):
@@ -188,18 +190,23 @@ def crossings(folder, output):
                   corner_rows)
 
     text += title("2. Run", "=")
-    text += [f"The figures come from one run of ``make crossings`` started on {date}. It ran",
-             "every bench at every crossing, one after another, with at most two ngspice processes.",
-             "The benches and their options are given in the table below. Rows with mismatch",
-             "samples are left out by ``--samples 0``, so only the nominal rows are judged.", ""]
+    text += [f"The figures come from one run of ``make -j 3 crossings`` started on {date}, which",
+             "ran three crossings at a time and every bench of a crossing in turn, each with at most",
+             "two ngspice processes. A bench run again later, alone, gives its own start in the table",
+             "below, with its options. Rows with mismatch samples are left out by ``--samples 0``, so",
+             "only the nominal rows are judged.", ""]
     bench_rows = []
     for bench in benches:
         command = next((runs[bench, corner]["command"] for corner in corners
                         if (bench, corner) in runs), "")
         options = re.sub(r".*--corner \S+\s*", "", command)
         options = re.sub(r"\s*--out \S+", "", options).strip()
-        bench_rows.append([f"``{bench}``", BENCHES[bench], f"``{options}``" if options else ""])
-    text += table(["Bench", "Block", "Options"], bench_rows)
+        starts = sorted({runs[bench, corner]["started"] for corner in corners
+                         if (bench, corner) in runs and runs[bench, corner]["started"]})
+        started = starts[0] if starts else "with the run"
+        bench_rows.append([f"``{bench}``", BENCHES[bench], f"``{options}``" if options else "",
+                           started])
+    text += table(["Bench", "Block", "Options", "Started"], bench_rows)
     text += ["Each run was ``signoff sim signoff/crossings.toml BENCH --corner CROSSING`` with the",
              "options above and ``--out build/crossings/BENCH-CROSSING``.", ""]
 
