@@ -113,14 +113,15 @@ run
 
 * ---------------------------------------------------------------- on-phase windows
 * Channel A and MDAC bank 1 sample while clk is high (window a), channel B
-* and bank 2 while it is low (window b). Each window leaves out 10 ns after
-* its edge and 6 ns before the next. The gap windows hold the two OTA input
-* resets of the period.
+* and bank 2 while it is low (window b). Each window leaves out 15 ns after
+* its edge and 6 ns before the next, because at ss_cold a hold switch gets
+* its full drive only 11 ns after the edge. The gap windows hold the two OTA
+* input resets of the period.
 let rise = rise_time[0]
 let fall = fall_time[0]
 let half = fall - rise
-let win_a = (time ge rise + 10e-9) * (time le fall - 6e-9)
-let win_b = (time ge fall + 10e-9) * (time le fall + half - 6e-9)
+let win_a = (time ge rise + 15e-9) * (time le fall - 6e-9)
+let win_b = (time ge fall + 15e-9) * (time le fall + half - 6e-9)
 let win_gap_f = (time ge fall) * (time le fall + 10e-9)
 let win_gap_r = (time ge fall + half) * (time le fall + half + 10e-9)
 

@@ -179,7 +179,7 @@ detector. The table lists what the review found and what was done.
        383 to 399 mV above tap 16 at 150 to 250 ns and 13 mV above it at the eighth
        edge.
      - serious
-     - Fixed after this review. The hold clamps tie both OTAs' outputs to the ``vcm``
+     - Changed after this review, and reopened by case 23 below. The hold clamps tie both OTAs' outputs to the ``vcm``
        input, which comes through 50 Ohm and takes the start-up current, so tap 16
        stays at its level (failure note 22). This adds a load on ``vcm`` during the
        hold only.
@@ -290,3 +290,56 @@ every leaf netlist and rendering the schematics. The table gives each of its fin
        16 codes, 1.2 us of power-down and a second wake-up at tt and ff_hot. The first
        run found valid codes 4 LSB off after the second wake-up (failure note 30).
      - The burst rows, recorded in the README; the miss stands in ``signoff/pending``.
+
+4. Review of this issue's changes
+=================================
+
+The clamp of the OTA outputs to ``vcm``, the later start of each S&H hold and the drawn
+S&H core were given to one reviewer who had no part in them. The reviewer read the
+netlists and ran ``clkgen``, ``gain``, ``wake``, ``pdown`` and ``settle`` at ss_cold,
+ss_hot and ff_hot, with copies of the ``gain`` and ``wake`` decks for inner nodes. tt,
+the ramp, mismatch samples and the burst were not run in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - With the clamp on ``vcm`` the OTA inputs start from near 0 V, and the first
+       valid codes at ff_hot are 8 and 11 LSB off. With the clamp on tap 16 the same
+       deck gives 1 LSB.
+     - serious
+     - Not fixed yet (failure note 32). The inputs need a precharge to ``vsum`` while
+       the CMFB is held.
+     - ``wake_code_error``, ``ramp_tt`` and ``ramp``, listed in ``signoff/pending``.
+   * - 24
+     - Each wake-up draws up to 796 uA and 19.8 pC from ``vcm`` at ff_hot; a 1 kOhm
+       source lets ``vcm`` move for about 70 ns. The clamps stay on through power-down.
+     - serious
+     - Not fixed yet. Goes with case 23, which takes the current off the pin.
+     - The README's port table states the load.
+   * - 25
+     - The MDAC summing switch turns on about 0.9 ns before the new S&H hold at ff_hot,
+       and the reset overlaps the hold by 0.1 to 0.2 ns on the drawn core, so the S&H
+       memory is -0.47 % at ff_hot against +0.02 % without the hold delay.
+     - moderate
+     - Not fixed yet. The reset needs its own phase that ends before the hold, and the
+       MDAC must sample after the hold starts. Both orders belong in the ``clkgen``
+       bench.
+     - ``sha_memory`` at ff_hot (-0.43 % in the CI run, met by a small margin).
+   * - 26
+     - The reset pair has 44 kOhm at 0.90 V at ss_cold, so the wider gap barely helps.
+     - serious
+     - Not fixed yet. Boosted nfets at ``vsum`` with a phase of their own, as case 20.
+     - ``doc/ron.rst``; ``sha_memory`` and ``ramp`` at ss_cold, listed.
+   * - 27
+     - The ``clkgen`` bench uses an ideal 1.1 V ``vsum`` and judges the gap at vdd/2,
+       which says nothing about whether the reset conducts.
+     - moderate
+     - Not fixed yet. Drive the bench at the measured ``vsum`` extremes.
+     - None yet.

@@ -285,8 +285,13 @@ sample in a hold) only from 3.72 to 3.52 %, against 0.065 % at tt. So the reset 
 the main cause at ss_cold, and the wider pfet was not taken. The ``ron`` run of the same
 day reads ``vsum`` at 0.88 V at ss_cold (the plan wants about 1.1 V) and ``ps_bst`` at
 only 2.12 V, so the shared bottom-plate switch has 2.4 kOhm at 1.1 V and 14.7 kOhm at
-1.2 V. That is the lead for the next attempt, not a proven cause. The ``sha_memory``
-row (at most 0.5 %) and the ``ramp`` at ss_cold stay in ``signoff/pending``.
+1.2 V. That is the lead for the next attempt, not a proven cause. The ``ron`` run
+started at 09:28 on the same day, after the hold start was delayed, sees ``gap`` swing
+to 1.66 V and ``gap_b`` to -0.08 V, yet gives the reset pair 26.4 kOhm at 0.90 V, a
+time constant of 13.2 ns against a 2 ns gap, so the reset removes only a small part of
+the kick at ss_cold. A reset that conducts at 0.9 V from a 1.62 V supply needs a
+boosted gate, as case 20 of the design review said. The ``sha_memory`` row (at most
+0.5 %) and the ``ramp`` at ss_cold stay in ``signoff/pending``.
 
 29. Comparator offset moved by a new device order
 =================================================
@@ -332,3 +337,21 @@ common-mode loop has 64.2 degrees there and the MDAC common-mode loop 23.2 degre
 89 MHz instead of about 28 MHz at the other crossings. The locked corners never wrapped
 (80 to 89 degrees at tt). The MDAC CMFB at fast transistors, -40 C and high resistors
 is not fixed yet and stands in ``signoff/pending``.
+
+32. The vcm clamp leaves the OTA inputs without a common mode at wake-up
+========================================================================
+
+The CI run on a clean clone of commit 90089bb (started Wed Dec 23 09:20 UTC 2026) ended
+SIGNOFF FAIL: ``ramp_tt`` gave 2 LSB, ``wake`` no figure at five of its eight points,
+and ``wake_code_error`` up to 11 LSB at ff_hot, rows met before the clamp of failure
+note 22 moved from tap 16 to ``vcm``. A review of that change, run in copies of the
+``wake`` deck at ff_hot, found the cause: nothing sets the OTA input common mode while
+the CMFB is held, so the inputs rise from near 0 V by charge sharing with the sampling
+capacitors (0.12, 0.73 and 1.04 V at edges 6 to 8 against 1.27 V), and both output
+common modes sit 100 to 450 mV low for about 1 us. With the clamp back on tap 16 the
+same deck gives 1 LSB and 537.9 ns, because tap 16 then rose and happened to
+precharge the inputs. The same review measured up to 796 uA and 19.8 pC into ``vcm``
+at each wake-up at ff_hot. Not fixed yet: the OTA inputs need their own precharge to
+``vsum`` while the CMFB is held, with the hold released only once ``cmref`` is final.
+A copy with the clamp back on tap 16 was started but not finished in this release, so
+the rows above stand in ``signoff/pending`` with the figures of that run.

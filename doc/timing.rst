@@ -70,6 +70,7 @@ other is 1.98 ns at tt and 1.96 ns at ss_cold (``hb`` falling to ``ha`` rising, 
 shorter swap), because a delay in each phase decode holds back the start of the incoming
 hold, so the OTA input reset has time to conduct. The late
 events (latch close, clk_dig, comparator reset) stay 67.4 ns or more ahead of the next
-edge at every corner and at 49 % and 51 % duty, so the order holds everywhere. These
-figures come from ``signoff sim signoff/rigpipe6.toml clkgen`` at each corner, run on
-this release.
+edge at every corner and at 49 % and 51 % duty, so the order holds everywhere. The margin
+is the smallest ``clkgen_margin`` of the CI run on a clean clone of commit 90089bb
+(started Wed Dec 23 09:20:19 UTC 2026). The event times above come from earlier
+``signoff sim signoff/rigpipe6.toml clkgen`` runs of the same clock generator.

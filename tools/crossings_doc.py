@@ -410,7 +410,7 @@ def ron(folder, output):
     text += [
         "The ron bench (``benches/ron.sp``) runs the whole converter core at a DC input (vinp =",
         "vinn = vcm) for 1.3 us, so bias, clkgen and boosters have settled, and reads every gate",
-        "drive in the last clock period. A window leaves out 10 ns after its edge and 6 ns before",
+        "drive in the last clock period. A window leaves out 15 ns after its edge and 6 ns before",
         "the next, and the least drive inside it is taken. A bootstrapped switch is read as gate",
         "against source, a boosted or plain gate as its level against ground, and the reset gates",
         "as the peak of gap and the trough of gap_b within 10 ns after each edge. For each switch",
@@ -505,8 +505,8 @@ def ron(folder, output):
         if switch == "sha_reset":
             gates = [shown(figures[name]) if name in figures else "none" for name in
                      ("gate_gap_fall_v", "gate_gap_rise_v", "gate_gap_b_fall_v", "gate_gap_b_rise_v")]
-            over[-1] += (f" In the run, gap peaked at only {gates[0]} and {gates[1]} V and gap_b "
-                         f"fell only to {gates[2]} and {gates[3]} V, after the falling and the "
+            over[-1] += (f" In the run, gap peaked at {gates[0]} and {gates[1]} V and gap_b "
+                         f"fell to {gates[2]} and {gates[3]} V, after the falling and the "
                          "rising edge.")
 
     # series paths

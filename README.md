@@ -8,10 +8,14 @@ bottom-plate switch sets every sampling instant, so the channels are insensitive
 skew. A 4-bit RSD flash, a double-sampled gain-of-8 MDAC and a 3-bit flash follow, and the
 RSD correction is synthesisable SystemVerilog.
 
-This release is the whole converter in transistors, with its codes within 1 LSB on the
-ramp at the typical corner. Every analog block is a schematic and nothing is drawn yet.
-At ss_cold the ramp still misses by 2 LSB and one wake-up case misses, so those rows stay
-open (section 3).
+This release is the whole converter in transistors. Every analog block is a hand-drawn
+xschem schematic, and the S&H core is drawn in Magic and simulated from its extracted
+netlist wherever a row names it. The last CI run ended SIGNOFF FAIL, because the clamp of
+the OTA outputs to `vcm`, made in this release, leaves the OTA inputs without a common
+mode at wake-up, so the first valid codes come out 2 to 11 LSB off (failure note 32).
+Those rows were missing from `signoff/pending` in that run and were added from its report
+afterwards; CI has not been run again on this commit. At ss_cold the S&H also carries
+about 4 % of the other channel's previous sample into each hold (section 3).
 
 ## 1. Block diagram
 
@@ -22,6 +26,7 @@ open (section 3).
  vrefp/vrefn --> [ladder, 32 x res_high_po] --> taps t1..t31, vrp/vrn to the DAC
  clk, en ------> [clkgen] --> phases, boosted phases, comparator clock, clk_dig, ch, run
  en -----------> [bias] --> OTA bias currents, vsum, rdy
+ vcm ----------> OTA output clamps while each CMFB is held
 ```
 
 ## 2. Ports
@@ -33,7 +38,7 @@ The top cell `adc_top` (`spice/adc_top.sp`) has the following ports.
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `vinp`, `vinn` | analog in | differential input around 0.9 V, 1 V full scale differential |
 | `vrefp`, `vrefn` | analog in | 1.15 V and 0.65 V |
-| `vcm` | analog in | input common mode, 0.9 V (no block draws from it) |
+| `vcm` | analog in | 0.9 V. It takes the OTAs' start-up current while each CMFB is held, up to 796 uA and 19.8 pC at each wake-up at ff_hot in the review of design review case 24. Every bench drives it through 50 Ohm |
 | `clk` | in | 5.5 MHz, 50 % duty, one sample on each edge |
 | `en` | in | high to convert, low for power-down |
 | `code5` .. `code0`, `code_ch`, `valid` | out | corrected code, its channel (1 for channel A), code valid |
@@ -41,94 +46,142 @@ The top cell `adc_top` (`spice/adc_top.sp`) has the following ports.
 ## 3. Results
 
 All figures below come from the whole `signoff run signoff/rigpipe6.toml` that `.ci/run`
-made on a clean clone of this release, with an empty HOME, on 2026-12-23 (schematic
-netlists, no layout, kit models at the four locked corners). Each figure is copied from
-that run's `build/signoff/rigpipe6/spec/values.csv`. The worst corner is given unless the
-row names one. That run took 45 minutes (2687 s) on 8 cores.
+made on a clean clone of commit 90089bb, with an empty HOME, started on Wed Dec 23
+09:20:19 UTC 2026 and ended at 10:17:17 (57 minutes, with a review's simulations sharing
+the machine). Each figure is copied from that run's `build/signoff/rigpipe6/spec/values.csv`.
+`sha_core` was simulated from its extracted layout in every bench that holds it, and every
+other block from its schematic. The run ended SIGNOFF FAIL because `ramp_tt`, `wake` and
+`wake_code_error` failed without a pending row. The worst corner is given unless the row
+names one.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `ramp_tt`: 64-sample ramp, worst code error at tt | <= 1 LSB | 1 LSB | met on the schematic |
-| `ramp`: the same at every corner | <= 1 LSB | 2 LSB (ss_cold), 1 LSB at the other corners | missed, pending |
-| `settle`: S&H error at +91 ns, 143 mV step | <= 4 mV | 0.11 mV (ss_cold) | met on the schematic |
-| `gain_mismatch`: channel gain mismatch, mean + 3 sigma, 30 samples at tt | +-1.0 % | 0.43 % | met on the schematic |
-| `wake`: enable to first good code, codes 1 and 55 | <= 1000 ns | 538 to 544 ns at seven points, no figure at ss_cold with code 55 (a valid code 2 LSB off) | missed, pending |
-| `wake_fast` (stretch) | <= 500 ns | 538 to 544 ns at seven points, no figure at ss_cold with code 55 (a valid code 2 LSB off)F | missed, gates nothing |
+| `ramp_tt`: 64-sample ramp, worst code error at tt | <= 1 LSB | 2 LSB | missed, pending |
+| `ramp`: the same at every corner | <= 1 LSB | 3 LSB (ss_hot), 2 LSB at the other corners | missed, pending |
+| `settle`: S&H error at +91 ns | <= 4 mV | 0.27 mV (ss_hot) | met |
+| `gain_mismatch`: mean +- 3 sigma, 30 samples at tt | +-1.0 % | -0.54 % | met |
+| `wake`: enable to first good code, codes 1 and 55 | <= 1000 ns | 542.7 to 544.0 ns at three points, no figure at five (a valid code 3 to 11 LSB off) | missed, pending |
 | `pdown`: power-down current at ff_hot | <= 5 uA | 0.22 uA | met |
-| `power`: 11 MS/s, 500 kHz full-scale sine, tt | <= 3.0 mW | 1.30 mW | met |
-| `sha_pm`, `sha_cm_pm`: S&H loop phase margin, DM and CM | >= 60, >= 45 deg | 71.8, 84.9 deg | met |
-| `mdac_pm`, `mdac_cm_pm`: MDAC loop phase margin, DM and CM | >= 60, >= 45 deg | 81.3, 81.0 deg | met |
-| `bias_start`: enable to every bias current within 2 % | <= 1000 ns | 137 ns (ss_cold) | met |
-| `bias_ramp`: current after a slow supply ramp over current after enable | 0.98 to 1.02 | 1.00 | met |
-| `sha_ota_offset` (own row), 3 sigma, 30 samples at tt | <= 3 mV | 2.63 mV | met |
-| `mdac_ota_offset` (own row), 3 sigma, 30 samples at tt | <= 5 mV | 3.63 mV | met |
-| `comparator_offset` (own row), 3 sigma, 30 samples at tt | <= 12 mV | 10.3 mV | met |
-| `clkgen_margin` (own row), late events to the next edge, 49 to 51 % duty | >= 45.45 ns | 67.4 ns (ss_cold, 51 % duty) | met |
-| `clkgen_order` (own row), event order at both edges | 1 | 1 | met |
+| `power`: 11 MS/s at tt | <= 3.0 mW | 1.31 mW | met |
+| `sha_pm`, `sha_cm_pm` | >= 60, >= 45 deg | 77.4 (ss_cold), 87.1 (ff_hot) deg | met |
+| `mdac_pm`, `mdac_cm_pm` | >= 60, >= 45 deg | 85.5 (ss_cold), 80.1 (tt) deg | met |
+| `bias_start` | <= 1000 ns | 136.7 ns (ss_cold) | met |
+| `bias_ramp` | 0.98 to 1.02 | 1.00 | met |
+| `sha_ota_offset` (own), 3 sigma, 30 samples at tt | <= 3 mV | 2.93 mV | met |
+| `mdac_ota_offset` (own), 3 sigma, 30 samples at tt | <= 5 mV | 4.11 mV | met |
+| `comparator_offset` (own), 3 sigma, 30 samples at tt | <= 12 mV | 10.28 mV | met |
+| `clkgen_margin` (own), 49 to 51 % duty | >= 45.45 ns | 67.35 ns (ss_cold, 51 %) | met |
+| `clkgen_order` (own) | 1 | 1 | met |
+| `wake_code_error` (own) | <= 1 LSB | 11 LSB (ff_hot, code 1) | missed, pending |
+| `sha_memory` (own), share of the other channel's sample | +-0.5 % | 4.13 % (ss_cold) | missed, pending |
+| `cm_error` (own), OTA output common mode minus tap 16 | +-2 mV | 2.95 mV (ss_hot) | missed, pending |
+| `threshold_error` (own), comparator 13 | +-8 mV | 11.23 mV (ss_cold) | missed, pending |
+| `tap_kick` (own) | <= 3 mV | 14.11 mV (ff_hot) | missed, pending |
 | model, logic bench, reset test and flow rows | | not built | pending |
 
-The planted fault `no_bias_startup` is caught, since it fails `bias_start`. The settle
-bench prints the OTA output common mode minus tap 16, which is 1.5 to 3.2 mV over the
-corners. At ss_cold the OTA input reset between holds is too short to conduct, so the
-kickback of the stage-1 flash still reaches the next hold there and the ramp misses by
-2 LSB. One wake-up case at ss_cold misses because the OTAs push their start-up current
-into tap 16 while the CMFB is held. Both cases are in the design review table
-(`doc/design_review.rst`, cases 20 and 21). `doc/failures.rst` records every design
-failure with its cause and fix, and `doc/leakage.rst` gives the power-down current of
-each block.
+Both fault entries of `no_bias_startup` were caught, and `signoff/sha_core.toml` ended
+SIGNOFF PASS in the same run (DRC, LVS, extraction, the `cap_match` row and the planted
+layout fault `dummy_live`). `doc/failures.rst` records every design failure with its
+cause and fix, and `doc/design_review.rst` the reviews of the plan, of the first cut and
+of this release's changes.
 
-## 4. Using it
+## 4. Recorded runs
+
+Four runs are too long or too wide for CI and are recorded instead. Each is started by
+its own make target and writes its record from its own output.
+
+| Target | Run | Record |
+|---|---|---|
+| `make burst` | a 16-code burst, 1.2 us of power-down and a second wake-up at tt and ff_hot (`signoff/burst.toml`) | this section |
+| `make ron` | gate drive and on-resistance of every switch class at ss_cold and 1.62 V | `doc/ron.rst` |
+| `make -j 3 crossings` | the short benches at six crossings of supply, temperature and passives that the locked corners miss | `doc/crossings.rst` |
+| `make leakage` | power-down current of each block at ff_hot | `doc/leakage.rst` |
+
+The burst run (`make burst`, started on Wed Dec 23 08:32:07 UTC 2026, before the OTA, bias
+and S&H core drawings were merged, each of which netgen matched with its old netlist) gave
+the following figures.
+
+| Row | Limit | tt | ff_hot |
+|---|---|---|---|
+| `burst_wake`: second enable to first code within 1 LSB | <= 1000 ns | no figure | no figure |
+| `burst_code_error`: worst valid code after the second enable | <= 1 LSB | 4 LSB | 4 LSB |
+| `burst_off_current`: supply, references and vcm after the burst | <= 5 uA | 0.40 uA | 0.52 uA |
+| `burst_charge`: charge per burst | <= 3.5 nC | 1.53 nC | 2.33 nC |
+
+The second wake-up gives its first three valid codes 4 LSB off while both CMFBs still
+settle (failure note 30).
+
+The on-resistance run (started on Wed Dec 23 09:28:02 UTC 2026) finds every switch within
+what its time constant allows at ss_cold except the S&H OTA input reset, whose pair has
+26.4 kOhm at 0.90 V, a time constant of 13.2 ns against a gap of about 2 ns
+(`doc/ron.rst`). That fits the S&H memory at ss_cold. The crossings run finds the MDAC
+OTA's common-mode loop with 23.2 degrees of phase margin at ff, -40 C, 1.98 V and high
+passives, and the comparator and S&H common-mode rows missed where they are missed at
+the locked corners (`doc/crossings.rst`).
+
+## 5. Using it
 
 The project needs the `signoff` command installed on this machine, together with ngspice,
-xschem, Icarus Verilog, Yosys and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's
-sign-off: only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means
-that every failing item is on the list in `signoff/pending`, which `make test` prints.
+xschem, Magic, netgen, KLayout's Python module, Icarus Verilog, Yosys and the sky130A PDK
+under `PDK_ROOT`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS`
+is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the list
+in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every netlist and runs the whole converter at typical, then prints each ramp code and its error |
-| `make test` | builds everything, runs the project's own tests and the whole `signoff run` |
+| `make` | builds every netlist and the S&H layout, runs the whole converter at typical, then prints each ramp code and its error |
+| `make test` | builds everything, runs the project's own tests, signs off the drawn S&H core (`signoff/sha_core.toml`) and runs the whole `signoff run` |
+| `make layout` | draws the S&H core from `layout/sha_core.tcl` and checks Magic's DRC |
 
-Both start from a fresh clone. `.ci/run` installs the packages that the checks use and calls
-`make test`.
+`.ci/run` installs the packages that the checks use and calls `make test`.
+`$PYTHON_EXE tools/layout_png.py` writes the layout picture below from the drawn GDS.
 
-## 5. Layout of the sources
+## 6. S&H layout
+
+The sixteen sampling-capacitor units sit in a common-centroid 4 by 4 array inside a ring
+of twenty dummy units, so that each differential pair and channel A against channel B
+share one centroid. The switches of the two channels are placed symmetrically about the
+array, and the shared full-rate switch sits where both bottom-plate buses meet it with
+equal length.
+
+![S&H core layout](doc/sha_core_layout.png)
+
+## 7. Layout of the sources
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: sha_core, sha_ota, mdac_bank, mdac_ota, comparator, ladder, bias, clkgen |
-| `spice/` | levels above the leaves: S&H, MDAC, both flashes, analog core, top cells |
+| `xschem/` | hand-drawn schematics: the cells sha_core, sha_ota, mdac_bank, mdac_ota, comparator, ladder, bias and clkgen, and the leaves that the levels among them are built from, each with its symbol |
+| `spice/` | levels above the cells: S&H, MDAC, both flashes, analog core, top cells |
+| `layout/` | Magic script of the S&H core |
 | `rtl/` | correction logic and its co-simulation wrapper |
 | `flow/` | Yosys script that maps the logic to sky130_fd_sc_hd |
-| `benches/` | ngspice testbenches and the script that turns their data into figures |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice testbenches, their shared sources and the scripts that turn their data into figures |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the figure script, planted faults |
-| `tools/` | the gate-netlist converter |
-| `doc/` | design review table and design notes |
+| `tools/` | the gate-netlist converter, the layout picture and the generator of the crossing and on-resistance records |
+| `doc/` | design review table, design notes, clock phases and the recorded runs |
 
-## 6. Run times
+## 8. Run times
 
-The whole `signoff run` took 45 minutes (2687 s) on 8 cores in the run of section 3. The table
-gives the time of one run of each bench at ss_hot (the mismatch benches at tt, the power
-benches at their own corner), taken from the write times of each run's deck and log in
-that run. ngspice runs on one thread, but eight runs share the machine, so these times
-are longer than on an idle machine.
+The table gives the time of one run of each bench at ss_hot (the mismatch benches at tt,
+the power benches at their own corner) in the CI run of section 3, from the write times
+of each run's deck and log. ngspice runs on one thread, and eight runs shared the machine
+with a review's runs, so these times are longer than on an idle machine.
 
-| Bench | Runs in the whole sign-off | Time of one run |
-|---|---|---|
-| ramp | 4 | 1635 s (1728 s at tt, 1899 s at ss_cold) |
-| wake | 8 | 512 s |
-| power | 1 (tt) | 486 s |
-| settle | 4 | 226 s |
-| clkgen | 12 | 169 s |
-| gain | 30 (tt) | 141 s |
-| pdown | 1 (ff_hot) | 81 s |
-| startup | 4, and 4 more for the planted fault | 60 s |
-| cmp_offset | 30 (tt) | 30 s |
-| sha_loop, mdac_loop, ota_offset | 4, 4, 30 | about 1 s |
+| Bench | Runs in the whole sign-off | Time-out | Time of one run |
+|---|---|---|---|
+| ramp | 4 | 80 min | 2255 s (2411 s at tt, 2599 s at ss_cold) |
+| wake | 8 | 30 min | 588 s |
+| power | 1 (tt) | 20 min | 489 s |
+| settle | 4 | 20 min | 307 s |
+| gain | 30 (tt) and 4 | 10 min | 290 s |
+| clkgen | 12 | default | 134 s |
+| pdown | 1 (ff_hot) | default | 104 s |
+| startup | 4, and 8 more for the planted faults | default | 44 s |
+| cmp_offset | 30 (tt) and 4 | default | 42 s |
+| sha_loop, mdac_loop, ota_offset | 4, 4, 30 | default | 6, 3 and 2 s |
 
-About half of a ramp or wake run goes to the time steps that the co-simulated logic
-forces. The first 1.5 us of the ramp deck took 300 s with the logic and 130 s without it
-(7318 against 2759 time points, one run each on an otherwise busy machine). Longer bridge
-delays, slower output edges, a 10 ns print step and a Verilator build of the same RTL made
-no difference. The ramp's time-out is 60 minutes, and bringing its run to half of that is still open.
+The ramp at ss_cold took 43 minutes, more than half of its 80-minute time-out on this
+loaded machine, so bringing the ramp down (R8 of the design review) is still open. About
+half of a ramp or wake run goes to the time steps that the co-simulated logic forces
+(failure note 27 records the try with kit-cell logic).
