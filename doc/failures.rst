@@ -353,5 +353,10 @@ same deck gives 1 LSB and 537.9 ns, because tap 16 then rose and happened to
 precharge the inputs. The same review measured up to 796 uA and 19.8 pC into ``vcm``
 at each wake-up at ff_hot. Not fixed yet: the OTA inputs need their own precharge to
 ``vsum`` while the CMFB is held, with the hold released only once ``cmref`` is final.
-A copy with the clamp back on tap 16 was started but not finished in this release, so
-the rows above stand in ``signoff/pending`` with the figures of that run.
+With the clamp back on tap 16 (the hold leaf's ``vcm`` pin tied to ``tap16`` at both
+OTA levels, not committed), ``signoff sim`` of ``wake`` at the four corners, started at
+12:39 on the same day, gave every point within 1 LSB and 537.8 to 544.0 ns except
+ss_cold with code 55 (2 LSB, case 21 of the design review). The ramp was not rerun
+that way. The committed design keeps the ``vcm`` clamp, so the rows above stand in
+``signoff/pending`` with the figures of the CI run; the next step is the input
+precharge, checked against both clamp targets.
