@@ -192,7 +192,7 @@ def crossings(folder, output):
     text += title("2. Run", "=")
     text += [f"The figures come from one run of ``make -j 3 crossings`` started on {date}, which",
              "ran three crossings at a time and every bench of a crossing in turn, each with at most",
-             "two ngspice processes. A bench run again later, alone, gives its own start in the table",
+             "two ngspice processes. A bench run again later gives the start of that run in the table",
              "below, with its options. Rows with mismatch samples are left out by ``--samples 0``, so",
              "only the nominal rows are judged.", ""]
     bench_rows = []
