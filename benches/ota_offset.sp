@@ -25,8 +25,8 @@ xbs    ibs  bpd  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.5
 xbd    ibd  bpd  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------- amplifiers
-xsha  vdd 0 sinp sinn soutp soutn ibs tap16 tap16 cma cmb run sha_ota
-xmdac vdd 0 minp minn moutp moutn ibd tap16 tap16 cma cmb run mdac_ota
+xsha  vdd 0 sinp sinn soutp soutn ibs tap16 tap16 cma cmb run vsum sha_ota
+xmdac vdd 0 minp minn moutp moutn ibd tap16 tap16 cma cmb run vsum mdac_ota
 
 * ---------------- nulling probes
 * Each OTA is closed at DC by a probe that drives its inputs around vsum until

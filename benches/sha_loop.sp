@@ -35,7 +35,7 @@ xladder vdd 0 en vrefp vrefn vrp vrn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ladder
 
 * ---------------- amplifier
-xdut vdd 0 inp inn otap otan ib tap16 vcm cma cmb run sha_ota
+xdut vdd 0 inp inn otap otan ib tap16 vcm cma cmb run vsum sha_ota
 
 * ---------------- differential break at the outputs
 * Series voltage and shunt current injection, one at a time from .control.

@@ -34,10 +34,10 @@ xladda  vdda 0 ena vrefpa vrefna vrpa vrna a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a1
 +       tapa a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 ladder
 xladdb  vddb 0 enb vrefpb vrefnb vrpb vrnb b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
 +       tapb b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 ladder
-xshaa   vdda 0 vsuma vsuma shpa shna loadsa tapa tapa 0 0 0 sha_ota
-xmdaa   vdda 0 vsuma vsuma mdpa mdna loadma tapa tapa 0 0 0 mdac_ota
-xshab   vddb 0 vsumb vsumb shpb shnb loadsb tapb tapb 0 0 0 sha_ota
-xmdab   vddb 0 vsumb vsumb mdpb mdnb loadmb tapb tapb 0 0 0 mdac_ota
+xshaa   vdda 0 vsuma vsuma shpa shna loadsa tapa tapa 0 0 0 vsuma sha_ota
+xmdaa   vdda 0 vsuma vsuma mdpa mdna loadma tapa tapa 0 0 0 vsuma mdac_ota
+xshab   vddb 0 vsumb vsumb shpb shnb loadsb tapb tapb 0 0 0 vsumb sha_ota
+xmdab   vddb 0 vsumb vsumb mdpb mdnb loadmb tapb tapb 0 0 0 vsumb mdac_ota
 
 * Every node starts at 0 V, so start-up is shown from a dead state. Gear integration
 * is used because trapezoidal ringing shows as a 10% error in the probe currents.

@@ -200,7 +200,7 @@ twice and paired a stage-1 decision with the wrong residue. The bridges now swit
 half the supply with no unknown band.
 
 22. OTA start-up current lifted tap 16 while the CMFB was held
-=============================================================
+==============================================================
 
 While each CMFB is held after enable, its OTA outputs were clamped to ladder tap 16, so
 the start-up current of the folding sources (the kick runs until the current detector
@@ -359,4 +359,42 @@ OTA levels, not committed), ``signoff sim`` of ``wake`` at the four corners, sta
 ss_cold with code 55 (2 LSB, case 21 of the design review). The ramp was not rerun
 that way. The committed design keeps the ``vcm`` clamp, so the rows above stand in
 ``signoff/pending`` with the figures of the CI run; the next step is the input
-precharge, checked against both clamp targets.
+precharge, checked against both clamp targets. The precharge was then added, and the
+steady-state codes near the ends of the range turned out to be the larger part of
+these misses (failure note 33).
+
+33. The flash kick moves the S&H output at the stage-1 decision
+===============================================================
+
+Both OTA hold leaves now also precharge their inputs to ``vsum`` while the CMFB is held
+(transmission gates SIpn/SIpp and SInn/SInp, minimum size), as failure note 32 asked.
+``signoff sim signoff/rigpipe6.toml wake`` with it (started 14:34 UTC on Wed Dec 23
+2026) gave 3 and 4 LSB at tt and 7 and 4 LSB at ff_hot, and ``ramp`` at tt gave 2 LSB
+with 13 codes off. The precharge alone does not mend the wake or the ramp.
+
+The ramp's misses are not a wake-up effect. Its 13 wrong codes at tt are the same
+samples, with the same codes, as in the CI run of commit 90089bb: near both ends of the
+range a code is pushed to the next stage-1 level boundary (ideal 2 and 3 read 4, 6 and
+7 read 8, 57 reads 55, 61 reads 59). The wake deck at ff_hot with the input at code 1
+shows the same in steady state. From 1.34 us on every code is 4. A copy of that deck
+with inner nets saved shows why. The S&H holds -0.476 V differential, but when the
+comparator clock rises the flash kicks its output by up to 70 mV differential and its
+common mode from 0.89 V to 1.05 V and then to 0.75 V, so at the decision the first
+comparator sees -0.42 V against its -0.39 V threshold and decides one level high. The
+residue is then -0.87 V, beyond the range of the second flash, and the code sticks at
+the level boundary.
+
+``signoff sim ... wake --corner ff_hot --at vdc=-0.4766 --schematic`` on detached
+checkouts of earlier commits gave 0 LSB and 538 ns at 783df33, the last release that
+met ``ramp_tt``, and 11 LSB at 6df38eb, 5eccf10, f6cc361 and 09a09d9 (the first two
+with the wake deck of f6cc361, which runs the d_cosim logic). The same run of today's
+design gives 7 LSB. The only design
+change in 6df38eb is the move of the OTA output clamps from tap 16 to ``vcm``. Moving
+the clamps back to tap 16 in a copy of today's ff_hot deck gives code 1 at 1.16 us but
+code 4 again from 1.25 us on, so the move is the first change that fails, not the only
+cause in today's design. The margin lost to the kick is the common lead.
+
+Not fixed yet. The flash needs its kick kept off the S&H output at the decision, for
+example by the clock-follower neutralisers of the comparator or a preamplifier, and the
+ramp and wake rows stay in ``signoff/pending`` with the figures of the CI run.
+

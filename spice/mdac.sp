@@ -13,6 +13,7 @@ xbank2 vdd vss shp shn vsum sum_p sum_n resp resn vrp vrn c1 c2 c3 c4 c5 c6 c7 c
 
 * CMFB phases share the edges of the summing-node phases, which end before
 * the flash fires. They are taken ahead of the boosters, so no logic gate
-* sees a boosted line.
-xota vdd vss sum_p sum_n resp resn ib tap16 vcm cma cmb run mdac_ota
+* sees a boosted line. While the CMFB is held, the OTA clamps its outputs to
+* vcm and precharges its inputs, the bank summing nodes, to vsum.
+xota vdd vss sum_p sum_n resp resn ib tap16 vcm cma cmb run vsum mdac_ota
 .ends mdac

@@ -11,7 +11,7 @@ E {}
 T {mdac_ota} -800 -400 0 0 0.5 0.5 {}
 T {The core holds the input pair, the folded cascode, its bias and the replica that sets cmref. The
 switched-capacitor CMFB drives the sinks through cmg, and its switches take boosted phases. Until the
-bias has settled the hold leaf clamps the outputs to vcm and the CMFB plates to their refresh levels.} -800 -350 0 0 0.25 0.25 {}
+bias has settled the hold leaf clamps the outputs to vcm, the inputs to vsum and the CMFB plates to their refresh levels.} -800 -350 0 0 0.25 0.25 {}
 C {iopin.sym} -800 -240 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -800 -210 0 1 {name=p1 lab=vss}
 C {ipin.sym} -800 -180 0 0 {name=p2 lab=inp}
@@ -24,6 +24,7 @@ C {ipin.sym} -800 0 0 0 {name=p8 lab=vcm}
 C {ipin.sym} -800 30 0 0 {name=p9 lab=cma}
 C {ipin.sym} -800 60 0 0 {name=p10 lab=cmb}
 C {ipin.sym} -800 90 0 0 {name=p11 lab=run}
+C {ipin.sym} -800 120 0 0 {name=p12 lab=vsum}
 
 T {core, bias and replica} -80 -200 0 0 0.25 0.25 {}
 C {mdac_ota_core.sym} 0 0 0 0 {name=xcore}
@@ -74,7 +75,7 @@ N 700 60 740 60 {}
 N 740 60 740 380 {}
 N 740 380 700 380 {}
 
-T {output clamps and CMFB resets} 520 220 0 0 0.25 0.25 {}
+T {output clamps, input precharge and CMFB resets} 520 220 0 0 0.25 0.25 {}
 C {mdac_ota_hold.sym} 600 400 0 0 {name=xhold}
 C {lab_pin.sym} 600 280 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 520 0 0 {name=l21 sig_type=std_logic lab=vss}
@@ -86,6 +87,9 @@ C {lab_pin.sym} 500 440 0 0 {name=l26 sig_type=std_logic lab=tap16}
 C {lab_pin.sym} 500 460 0 0 {name=l27 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 700 340 0 1 {name=l28 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 700 360 0 1 {name=l29 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 500 320 0 0 {name=l69 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 500 400 0 0 {name=l70 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 500 480 0 0 {name=l71 sig_type=std_logic lab=inn}
 
 T {boosted CMFB and hold phases} 60 160 0 0 0.25 0.25 {}
 C {ota_booster.sym} 200 300 0 0 {name=xboost_a}

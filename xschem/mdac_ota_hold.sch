@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* mdac_ota_hold.sch   MDAC OTA output clamps and CMFB resets
+* mdac_ota_hold.sch   MDAC OTA output clamps, input precharge and CMFB resets
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -9,7 +9,7 @@ V {}
 S {}
 E {}
 T {mdac_ota_hold} 0 -400 0 0 0.4 0.4 {}
-T {While hold is high the outputs sit at vcm and every CMFB capacitor plate is at its refresh level.
+T {While hold is high the outputs sit at vcm, the inputs at vsum and every CMFB capacitor plate is at its refresh level.
 Once ib flows the boosted gth switches join them until hold ends, because at ss_cold the static
 switches do not conduct at the CMFB bias level.} 0 -350 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -260 0 1 {name=p1 lab=vdd}
@@ -176,3 +176,40 @@ C {sky130_fd_pr/nfet_01v8.sym} 1540 320 0 0 {name=SFn L=0.15 W=0.42 nf=1 mult=1 
 C {lab_pin.sym} 1520 320 0 0 {name=l38 sig_type=std_logic lab=gth}
 C {lab_pin.sym} 1560 320 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {same switches for the negative side} 100 420 0 0 0.2 0.2 {}
+
+T {inputs to vsum, so that the input pair has its common mode when hold ends} 100 490 0 0 0.25 0.25 {}
+N 0 520 120 520 {}
+N 120 520 240 520 {}
+N 120 520 120 550 {}
+N 240 520 240 550 {}
+N 0 640 120 640 {}
+N 120 640 240 640 {}
+N 120 610 120 640 {}
+N 240 610 240 640 {}
+C {iopin.sym} 0 520 0 1 {name=p16 lab=inp}
+C {ipin.sym} 0 640 0 0 {name=p17 lab=vsum}
+C {sky130_fd_pr/nfet_01v8.sym} 100 580 0 0 {name=SIpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 580 0 0 {name=l40 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 120 580 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 260 580 2 0 {name=SIpp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 580 0 1 {name=l42 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 240 580 0 0 {name=l43 sig_type=std_logic lab=vdd}
+T {minimum size: a few pF from 0 to vsum
+in the long hold, and its charge on
+release is small and the same both sides} 100 660 0 0 0.2 0.2 {}
+N 640 520 760 520 {}
+N 760 520 880 520 {}
+N 760 520 760 550 {}
+N 880 520 880 550 {}
+N 640 640 760 640 {}
+N 760 640 880 640 {}
+N 760 610 760 640 {}
+N 880 610 880 640 {}
+C {iopin.sym} 640 520 0 1 {name=p18 lab=inn}
+C {lab_pin.sym} 640 640 0 0 {name=l44 sig_type=std_logic lab=vsum}
+C {sky130_fd_pr/nfet_01v8.sym} 740 580 0 0 {name=SInn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 580 0 0 {name=l45 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 760 580 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 580 2 0 {name=SInp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 580 0 1 {name=l47 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 880 580 0 0 {name=l48 sig_type=std_logic lab=vdd}

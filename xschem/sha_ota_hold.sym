@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* sha_ota_hold.sym   S&H OTA output clamps and CMFB resets
+* sha_ota_hold.sym   S&H OTA output clamps, input precharge and CMFB resets
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -21,6 +21,9 @@ L 4 -100 -20 -80 -20 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
+L 4 -100 -80 -80 -80 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 80 -80 80 {}
 L 4 80 -60 100 -60 {}
 L 4 80 -40 100 -40 {}
 L 4 80 -20 100 -20 {}
@@ -45,12 +48,18 @@ B 5 97.5 -2.5 102.5 2.5 {name=refn dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=refbp dir=inout}
 B 5 97.5 37.5 102.5 42.5 {name=refp dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=cms dir=inout}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=inp dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=inn dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vsum dir=in}
 T {hold} -75 -66 0 0 0.2 0.2 {}
 T {holdb} -75 -46 0 0 0.2 0.2 {}
 T {gth} -75 -26 0 0 0.2 0.2 {}
 T {vcm} -75 14 0 0 0.2 0.2 {}
 T {tap16} -75 34 0 0 0.2 0.2 {}
 T {cmref} -75 54 0 0 0.2 0.2 {}
+T {inp} -75 -86 0 0 0.2 0.2 {}
+T {vsum} -75 -6 0 0 0.2 0.2 {}
+T {inn} -75 74 0 0 0.2 0.2 {}
 T {outp} 75 -66 0 1 0.2 0.2 {}
 T {outn} 75 -46 0 1 0.2 0.2 {}
 T {refbn} 75 -26 0 1 0.2 0.2 {}
