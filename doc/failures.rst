@@ -388,13 +388,17 @@ the level boundary.
 checkouts of earlier commits gave 0 LSB and 538 ns at 783df33, the last release that
 met ``ramp_tt``, and 11 LSB at 6df38eb, 5eccf10, f6cc361 and 09a09d9 (the first two
 with the wake deck of f6cc361, which runs the d_cosim logic). The same run of today's
-design gives 7 LSB. The only design
-change in 6df38eb is the move of the OTA output clamps from tap 16 to ``vcm``. Moving
-the clamps back to tap 16 in a copy of today's ff_hot deck gives code 1 at 1.16 us but
-code 4 again from 1.25 us on, so the move is the first change that fails, not the only
-cause in today's design. The margin lost to the kick is the common lead.
+design gives 7 LSB. At f6cc361 and 09a09d9 the 11 LSB are the wake-up transient of
+failure note 32, and from 1.34 us on their codes are 1. With the clamps moved back to
+tap 16 in copies of those two decks and of today's, the codes read 1 or 2 for a few
+samples after ``valid`` but settle at 4 from 1.06 to 1.25 us on. The same converter at
+the same DC input thus settles at either code depending on its history, so the
+stage-1 decision near the ends of the range has no margin left against the kick, and
+moving the clamps back alone does not mend it.
 
-Not fixed yet. The flash needs its kick kept off the S&H output at the decision, for
-example by the clock-follower neutralisers of the comparator or a preamplifier, and the
-ramp and wake rows stay in ``signoff/pending`` with the figures of the CI run.
+Not fixed yet. A copy of today's ff_hot deck with a comparator whose neutralisers are
+driven from a follower of the clock (a first cut against the tap kick, not merged)
+still settles at code 4. The flash needs its kick kept off the S&H output at the
+decision, for example by a preamplifier or an input buffer, and the ramp and wake rows
+stay in ``signoff/pending`` with the figures of the CI run.
 
