@@ -314,8 +314,9 @@ the ramp, mismatch samples and the burst were not run in that review.
        valid codes at ff_hot are 8 and 11 LSB off. With the clamp on tap 16 the same
        deck gives 1 LSB.
      - serious
-     - Not fixed yet (failure note 32). The inputs need a precharge to ``vsum`` while
-       the CMFB is held.
+     - Partly fixed. Both OTAs now precharge their inputs to ``vsum`` while the CMFB is
+       held (failure note 33), but the wake and the ramp still miss, mostly because the
+       flash kick leaves no margin at the stage-1 decision near the ends of the range.
      - ``wake_code_error``, ``ramp_tt`` and ``ramp``, listed in ``signoff/pending``.
    * - 24
      - Each wake-up draws up to 796 uA and 19.8 pC from ``vcm`` at ff_hot; a 1 kOhm
