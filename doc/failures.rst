@@ -360,3 +360,81 @@ ss_cold with code 55 (2 LSB, case 21 of the design review). The ramp was not rer
 that way. The committed design keeps the ``vcm`` clamp, so the rows above stand in
 ``signoff/pending`` with the figures of the CI run; the next step is the input
 precharge, checked against both clamp targets.
+
+33. Neutralisers released ahead of the tail
+===========================================
+
+The ``cmp_offset`` bench gave a tap kick of 10.0 to 14.1 mV and an m = 13 threshold
+error of 6.0 to 11.2 mV (``signoff sim ... cmp_offset --corner C -j 1 --samples 0`` at
+the four corners, started at 14:38 UTC on Wed Dec 23 2026). A copy of the tt deck with
+the inputs at the m = 13 threshold and inner nets saved shows where it comes from. The
+tail node rests at 0.83 V in reset and falls to ground only while ``clk`` passes 0.9 to
+1.4 V, when the drain reset pfets let go, so the reference pair forms its channel then
+and draws its gate charge from the taps. The clock-driven neutralisers give their
+charge back while ``clk`` is still below the tap voltage minus a threshold, about
+0.1 ns earlier. Tap 29 was therefore pushed up by 12.0 mV before the tail fell and
+pulled 7.9 mV below its level after it. Without the neutralisers the pull alone is
+14.2 mV, and the tap is still 9 mV low 0.5 ns later, because the charge spreads along
+the ladder instead of flowing back from the references. With every tap held stiff the
+threshold error is 16.8 mV, which comes from the kick on the inputs (50 Ohm and 0.5 pF
+in the bench), so the old 8.4 mV was partly the reference kick cancelling the input
+kick.
+
+The neutralisers D1 to D4 now sit on a local node ``clkd`` instead of ``clk``. A
+diode-connected nfet K1 (W = 10 um, L = 0.15 um) from ``clk`` pulls ``clkd`` up one
+threshold below the clock, so the neutralisers let go while the tail falls. K2 and K3
+(W = 0.42 um, L = 2 um), gated by the two pair drains, reset ``clkd`` to ground while
+the drains are high and draw no current in power-down. D1 to D4 are W = 4.5 um instead
+of 3 um so that their charge matches the pairs' at the later release. The comparator
+keeps its port order and every old instance name. Only the sizes of D1 to D4, the net
+on their sources and drains, and the three new devices changed, so no netgen comparison
+was run.
+
+The same four runs now give the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap kick before (mV)
+     - Tap kick now (mV)
+     - Threshold error before (mV)
+     - Threshold error now (mV)
+   * - tt
+     - 11.98
+     - 4.58
+     - 8.44
+     - -0.88
+   * - ss_cold
+     - 10.01
+     - 4.07
+     - 11.23
+     - -0.68
+   * - ss_hot
+     - 11.26
+     - 4.19
+     - 6.32
+     - -0.67
+   * - ff_hot
+     - 14.11
+     - 5.21
+     - 6.03
+     - -0.85
+
+The 30 mismatch samples at tt (``signoff sim ... cmp_offset --corner tt -j 2``) give a
+comparator offset of -8.90 mV at 3 sigma against 12 mV. The new node costs about
+0.18 pJ per comparator and decision from the clock driver (copy of the tt deck over one
+period), about 40 uW for the 21 comparators. The ``power``, ``pdown``, ``leakage`` and
+``clkgen`` benches were not run with this change. ``signoff sim ... wake --corner tt -j 2
+--samples 0`` (started at 15:54 UTC on the same day) gave 7 and 4 LSB at its two points
+and no wake time, the same figures as the CI run of failure note 32 without this
+change, so the wake row still fails for that note's reason. Whether the comparator
+change alone keeps the wake-up within 1 LSB was not shown.
+
+Not fixed yet: the tap kick is still above 3 mV. In the copy of the ff_hot deck the
+rest is three lobes of about 5 mV each on tap 29: the pull before ``clkd`` rises, the
+neutralisers' charge after it, and a second pull while the pair drains fall from 2.3 V
+to ground. Tap capacitors of 1.57 pF (W = L = 28 um) bring the kick only to 3.01 mV in
+that copy, and double the time the ladder alone needs to bring tap 16 within 2 mV after
+enable (235 to 454 ns at tt, 293 to 565 ns at ss_cold). The ``tap_kick`` row stays
+missed.
