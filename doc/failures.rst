@@ -380,15 +380,20 @@ threshold error is 16.8 mV, which comes from the kick on the inputs (50 Ohm and 
 in the bench), so the old 8.4 mV was partly the reference kick cancelling the input
 kick.
 
-The neutralisers D1 to D4 now sit on a local node ``clkd`` instead of ``clk``. A
-diode-connected nfet K1 (W = 10 um, L = 0.15 um) from ``clk`` pulls ``clkd`` up one
-threshold below the clock, so the neutralisers let go while the tail falls. K2 and K3
-(W = 0.42 um, L = 2 um), gated by the two pair drains, reset ``clkd`` to ground while
-the drains are high and draw no current in power-down. D1 to D4 are W = 4.5 um instead
-of 3 um so that their charge matches the pairs' at the later release. The comparator
-keeps its port order and every old instance name. Only the sizes of D1 to D4, the net
-on their sources and drains, and the three new devices changed, so no netgen comparison
-was run.
+The neutralisers D1 to D4 (W = 3 um, unchanged) now sit on a local node ``clk_follow``
+instead of ``clk``. An nfet follower F1 (W = 16 um, L = 0.15 um) from ``clk`` lifts
+``clk_follow`` one threshold below the clock, so the neutralisers let go while the tail
+falls, and a weak pull-down F2 (W = 0.42 um, L = 8 um, gate on vdd) resets it while
+``clk`` is low. This covers the pull while the tail falls, but the pairs draw about
+40 % more as their drains fall into triode. Two drain sensors (I1 to I4, pfet W = 3 um
+at L = 0.25 um, nfet W = 0.5 um) turn ``left_drain`` and ``right_drain`` into
+``left_low`` and ``right_low``, and four second neutralisers D5 to D8 (W = 1.5 um,
+L = 1 um), one on each input, sit on the sensor of their own device's drain. The inputs
+get the same treatment as the references, so the input kick and the reference kick
+shrink together and the threshold error stays small. The comparator keeps its port
+order and every old instance name and size, and the new devices follow the old ones in
+the netlist. Only the net on the sources and drains of D1 to D4 and the ten new devices
+changed, so no netgen comparison was run.
 
 The same four runs now give the figures below.
 
@@ -402,39 +407,41 @@ The same four runs now give the figures below.
      - Threshold error now (mV)
    * - tt
      - 11.98
-     - 4.58
+     - 4.16
      - 8.44
-     - -0.88
+     - -1.08
    * - ss_cold
      - 10.01
-     - 4.07
+     - 5.11
      - 11.23
-     - -0.68
+     - 0.10
    * - ss_hot
      - 11.26
-     - 4.19
+     - 4.09
      - 6.32
-     - -0.67
+     - -1.02
    * - ff_hot
      - 14.11
-     - 5.21
+     - 4.20
      - 6.03
-     - -0.85
+     - -1.68
 
-The 30 mismatch samples at tt (``signoff sim ... cmp_offset --corner tt -j 2``) give a
-comparator offset of -8.90 mV at 3 sigma against 12 mV. The new node costs about
-0.18 pJ per comparator and decision from the clock driver (copy of the tt deck over one
-period), about 40 uW for the 21 comparators. The ``power``, ``pdown``, ``leakage`` and
-``clkgen`` benches were not run with this change. ``signoff sim ... wake --corner tt -j 2
---samples 0`` (started at 15:54 UTC on the same day) gave 7 and 4 LSB at its two points
-and no wake time, the same figures as the CI run of failure note 32 without this
-change, so the wake row still fails for that note's reason. Whether the comparator
-change alone keeps the wake-up within 1 LSB was not shown.
+The "now" figures come from ``signoff sim ... cmp_offset --corner C -j 1 --samples 0``
+started at 15:54 UTC. The 30 mismatch samples at tt (``signoff sim ... cmp_offset
+--corner tt -j 2``, started at 15:57 UTC) give a comparator offset of -9.98 and 8.65 mV
+at 3 sigma against 12 mV. Each comparator now draws about 0.39 pC from vdd per decision
+instead of 0.19 pC (copy of the tt deck over one period), about 80 uW more for the 21
+comparators. The ``power``, ``pdown``, ``leakage`` and ``clkgen`` benches were not run
+with this change. ``signoff sim ... wake --corner tt -j 2 --samples 0`` (started at
+16:24 UTC) gave 7 and 4 LSB at its two points and no wake time, the same figures as the
+CI run of failure note 32 without this change, so the wake row still fails for that
+note's reason. Whether the comparator change alone keeps the wake-up within 1 LSB was
+not shown.
 
-Not fixed yet: the tap kick is still above 3 mV. In the copy of the ff_hot deck the
-rest is three lobes of about 5 mV each on tap 29: the pull before ``clkd`` rises, the
-neutralisers' charge after it, and a second pull while the pair drains fall from 2.3 V
-to ground. Tap capacitors of 1.57 pF (W = L = 28 um) bring the kick only to 3.01 mV in
-that copy, and double the time the ladder alone needs to bring tap 16 within 2 mV after
-enable (235 to 454 ns at tt, 293 to 565 ns at ss_cold). The ``tap_kick`` row stays
-missed.
+Not fixed yet: the tap kick is still above 3 mV. In copies of the tt and ff_hot decks
+the rest is a pull of about 4 mV on tap 29 between the tail and the drain sensors, and
+an early push on tap 3, whose low reference lets ``clk_follow`` release its
+neutralisers before the pair there draws. Tap capacitors of 1.2 pF (W = L = 24.5 um)
+would make the ladder alone take 469 instead of 318 ns at tt and 583 instead of 395 ns
+at ss_cold to bring tap 16 within 1 mV after enable, so they were not used. The
+``tap_kick`` row stays missed.
