@@ -364,7 +364,7 @@ steady-state codes near the ends of the range turned out to be the larger part o
 these misses (failure note 33).
 
 33. The flash kick moves the S&H output at the stage-1 decision
-===============================================================
+========================================================
 
 Both OTA hold leaves now also precharge their inputs to ``vsum`` while the CMFB is held
 (transmission gates SIpn/SIpp and SInn/SInp, minimum size), as failure note 32 asked.
@@ -397,8 +397,94 @@ stage-1 decision near the ends of the range has no margin left against the kick,
 moving the clamps back alone does not mend it.
 
 Not fixed yet. A copy of today's ff_hot deck with a comparator whose neutralisers are
-driven from a follower of the clock (a first cut against the tap kick, not merged)
-still settles at code 4. The flash needs its kick kept off the S&H output at the
+driven from a follower of the clock (failure note 34) still settles at code 4. The flash needs its kick kept off the S&H output at the
 decision, for example by a preamplifier or an input buffer, and the ramp and wake rows
 stay in ``signoff/pending`` with the figures of the CI run.
 
+=======
+precharge, checked against both clamp targets.
+
+34. Neutralisers released ahead of the tail
+===========================================
+
+The ``cmp_offset`` bench gave a tap kick of 10.0 to 14.1 mV and an m = 13 threshold
+error of 6.0 to 11.2 mV (``signoff sim ... cmp_offset --corner C -j 1 --samples 0`` at
+the four corners, started at 14:38 UTC on Wed Dec 23 2026). A copy of the tt deck with
+the inputs at the m = 13 threshold and inner nets saved shows where it comes from. The
+tail node rests at 0.83 V in reset and falls to ground only while ``clk`` passes 0.9 to
+1.4 V, when the drain reset pfets let go, so the reference pair forms its channel then
+and draws its gate charge from the taps. The clock-driven neutralisers give their
+charge back while ``clk`` is still below the tap voltage minus a threshold, about
+0.1 ns earlier. Tap 29 was therefore pushed up by 12.0 mV before the tail fell and
+pulled 7.9 mV below its level after it. Without the neutralisers the pull alone is
+14.2 mV, and the tap is still 9 mV low 0.5 ns later, because the charge spreads along
+the ladder instead of flowing back from the references. With every tap held stiff the
+threshold error is 16.8 mV, which comes from the kick on the inputs (50 Ohm and 0.5 pF
+in the bench), so the old 8.4 mV was partly the reference kick cancelling the input
+kick.
+
+The neutralisers D1 to D4 (W = 3 um, unchanged) now sit on a local node ``clk_follow``
+instead of ``clk``. An nfet follower F1 (W = 16 um, L = 0.15 um) from ``clk`` lifts
+``clk_follow`` one threshold below the clock, so the neutralisers let go while the tail
+falls, and a weak pull-down F2 (W = 0.42 um, L = 8 um, gate on vdd) resets it while
+``clk`` is low. This covers the pull while the tail falls, but the pairs draw about
+40 % more as their drains fall into triode. Two drain sensors (I1 to I4, pfet W = 3 um
+at L = 0.25 um, nfet W = 0.5 um) turn ``left_drain`` and ``right_drain`` into
+``left_low`` and ``right_low``, and four second neutralisers D5 to D8 (W = 1.5 um,
+L = 1 um), one on each input, sit on the sensor of their own device's drain. The inputs
+get the same treatment as the references, so the input kick and the reference kick
+shrink together and the threshold error stays small. The comparator keeps its port
+order and every old instance name and size, and the new devices follow the old ones in
+the netlist. Only the net on the sources and drains of D1 to D4 and the ten new devices
+changed, so no netgen comparison was run.
+
+The same four runs now give the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap kick before (mV)
+     - Tap kick now (mV)
+     - Threshold error before (mV)
+     - Threshold error now (mV)
+   * - tt
+     - 11.98
+     - 4.16
+     - 8.44
+     - -1.08
+   * - ss_cold
+     - 10.01
+     - 5.11
+     - 11.23
+     - 0.10
+   * - ss_hot
+     - 11.26
+     - 4.09
+     - 6.32
+     - -1.02
+   * - ff_hot
+     - 14.11
+     - 4.20
+     - 6.03
+     - -1.68
+
+The "now" figures come from ``signoff sim ... cmp_offset --corner C -j 1 --samples 0``
+started at 15:54 UTC. The 30 mismatch samples at tt (``signoff sim ... cmp_offset
+--corner tt -j 2``, started at 15:57 UTC) give a comparator offset of -9.98 and 8.65 mV
+at 3 sigma against 12 mV. Each comparator now draws about 0.39 pC from vdd per decision
+instead of 0.19 pC (copy of the tt deck over one period), about 80 uW more for the 21
+comparators. The ``power``, ``pdown``, ``leakage`` and ``clkgen`` benches were not run
+with this change. ``signoff sim ... wake --corner tt -j 2 --samples 0`` (started at
+16:24 UTC) gave 7 and 4 LSB at its two points and no wake time, the same figures as the
+CI run of failure note 32 without this change, so the wake row still fails for that
+note's reason. Whether the comparator change alone keeps the wake-up within 1 LSB was
+not shown.
+
+Not fixed yet: the tap kick is still above 3 mV. In copies of the tt and ff_hot decks
+the rest is a pull of about 4 mV on tap 29 between the tail and the drain sensors, and
+an early push on tap 3, whose low reference lets ``clk_follow`` release its
+neutralisers before the pair there draws. Tap capacitors of 1.2 pF (W = L = 24.5 um)
+would make the ladder alone take 469 instead of 318 ns at tt and 583 instead of 395 ns
+at ss_cold to bring tap 16 within 1 mV after enable, so they were not used. The
+``tap_kick`` row stays missed.
