@@ -397,7 +397,8 @@ stage-1 decision near the ends of the range has no margin left against the kick,
 moving the clamps back alone does not mend it.
 
 Not fixed yet. A copy of today's ff_hot deck with a comparator whose neutralisers are
-driven from a follower of the clock (failure note 34) still settles at code 4. The flash needs its kick kept off the S&H output at the
+driven from a follower of the clock (failure note 34, taken out again) still settles
+at code 4. The flash needs its kick kept off the S&H output at the
 decision, for example by a preamplifier or an input buffer, and the ramp and wake rows
 stay in ``signoff/pending`` with the figures of the CI run.
 
@@ -488,3 +489,16 @@ neutralisers before the pair there draws. Tap capacitors of 1.2 pF (W = L = 24.5
 would make the ladder alone take 469 instead of 318 ns at tt and 583 instead of 395 ns
 at ss_cold to bring tap 16 within 1 mV after enable, so they were not used. The
 ``tap_kick`` row stays missed.
+
+Taken out again. The CI run on a clean clone of commit 4682368, which holds this
+comparator and the OTA input precharge of failure note 33 (started 16:42 UTC on Wed Dec
+23 2026 and stopped after its ramp and wake runs), gave the ramp 4 LSB at tt with 26
+codes off, 5 LSB at ss_cold and ss_hot and 3 LSB at ff_hot, against 2, 2, 3 and 2 LSB
+in the CI run of 90089bb, and ``signoff sim ... ramp --corner tt`` with the precharge
+alone (started 14:34 UTC on the same day) gave 2 LSB with 13 codes off. The wake at
+ss_cold gave 3 and 4 LSB, where it had met its row. The second neutralisers on the
+inputs add to the kick that the S&H output takes at the decision (failure note 33), so
+the converter got worse while the comparator's own rows got better. The comparator is
+back to its drawing before this note, and ``tap_kick`` and ``threshold_error`` stay in
+``signoff/pending`` with the figures of the CI run of 90089bb. A comparator change must
+be judged on the ramp as well as on ``cmp_offset``.

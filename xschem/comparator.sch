@@ -123,21 +123,6 @@ N 1860 130 1920 130 {}
 N 1860 130 1860 -560 {}
 N 1860 -560 1540 -560 {}
 N 1540 -560 1540 -450 {}
-N 2220 -270 2220 -235 {}
-N 2220 -235 2220 -200 {}
-N 2220 -235 2320 -235 {}
-N 2520 -270 2520 -235 {}
-N 2520 -235 2520 -200 {}
-N 2520 -235 2600 -235 {}
-N 2480 -300 2480 -235 {}
-N 2480 -235 2480 -170 {}
-N 2420 -235 2480 -235 {}
-N 2820 -270 2820 -235 {}
-N 2820 -235 2820 -200 {}
-N 2820 -235 2900 -235 {}
-N 2780 -300 2780 -235 {}
-N 2780 -235 2780 -170 {}
-N 2720 -235 2780 -235 {}
 C {iopin.sym} 320 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 700 460 0 0 {name=p2 lab=vss}
 C {ipin.sym} 200 -60 0 0 {name=p3 lab=inp}
@@ -161,24 +146,23 @@ C {lab_pin.sym} 600 -60 0 0 {name=l10 lab=vss}
 T {signal pair (outer) sized for the 12 mV 3-sigma offset,
 reference pair (inner) the same so every threshold is exact} 300 100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 260 0 0 {name=D1 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 230 0 1 {name=l13 lab=clk_follow}
+C {lab_pin.sym} 400 230 0 1 {name=l13 lab=clk}
 C {lab_pin.sym} 400 260 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 400 290 0 1 {name=l15 lab=clk_follow}
+C {lab_pin.sym} 400 290 0 1 {name=l15 lab=clk}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 1 {name=D2 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 230 0 0 {name=l22 lab=clk_follow}
+C {lab_pin.sym} 1000 230 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 1000 260 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1000 290 0 0 {name=l24 lab=clk_follow}
+C {lab_pin.sym} 1000 290 0 0 {name=l24 lab=clk}
 C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=D3 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l19 lab=clk_follow}
+C {lab_pin.sym} 800 230 0 1 {name=l19 lab=clk}
 C {lab_pin.sym} 800 260 0 1 {name=l20 lab=vss}
-C {lab_pin.sym} 800 290 0 1 {name=l21 lab=clk_follow}
+C {lab_pin.sym} 800 290 0 1 {name=l21 lab=clk}
 C {sky130_fd_pr/nfet_01v8.sym} 620 260 0 1 {name=D4 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 230 0 0 {name=l16 lab=clk_follow}
+C {lab_pin.sym} 600 230 0 0 {name=l16 lab=clk}
 C {lab_pin.sym} 600 260 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} 600 290 0 0 {name=l18 lab=clk_follow}
-T {kickback neutralisers on clk_follow, half the input
-device area, let go of their channel while the tail
-pulls the pair sources down} 300 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 290 0 0 {name=l18 lab=clk}
+T {kickback neutralisers, half the input device area
+so the gate charge cancels at the clock edge} 300 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -240 0 1 {name=M5 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 560 -240 0 0 {name=l1 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -240 0 0 {name=M6 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -250,61 +234,3 @@ C {lab_pin.sym} 800 620 0 0 {name=l46 lab=vss}
 C {capa.sym} 900 590 0 0 {name=Cw_outb m=1 value=6f device="wire load estimate"}
 C {lab_pin.sym} 900 560 0 0 {name=l47 lab=outb}
 C {lab_pin.sym} 900 620 0 0 {name=l48 lab=vss}
-C {lab_pin.sym} 260 -120 0 0 {name=l49 lab=left_drain}
-C {lab_pin.sym} 1140 -120 0 1 {name=l50 lab=right_drain}
-T {kickback drive} 2160 -460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=F1 L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 -300 0 0 {name=l51 lab=clk}
-C {lab_pin.sym} 2220 -330 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 2220 -300 0 1 {name=l53 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -170 0 0 {name=F2 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 -170 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} 2220 -170 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 2220 -140 0 1 {name=l56 lab=vss}
-C {lab_pin.sym} 2320 -235 0 1 {name=l57 lab=clk_follow}
-T {follower, clk_follow rises one threshold
-below clk, so D1 to D4 let go as the tail
-turns on, W=16 to move them within the edge} 2060 -420 0 0 0.15 0.15 {}
-T {weak pull-down, L=8,
-a few uA while clk is high} 2060 -100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=I2 L=0.25 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 -330 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 2520 -300 0 1 {name=l59 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -170 0 0 {name=I1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 -170 0 1 {name=l60 lab=vss}
-C {lab_pin.sym} 2520 -140 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 2420 -235 0 0 {name=l62 lab=right_drain}
-C {lab_pin.sym} 2600 -235 0 1 {name=l63 lab=right_low}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -300 0 0 {name=I4 L=0.25 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -330 0 1 {name=l64 lab=vdd}
-C {lab_pin.sym} 2820 -300 0 1 {name=l65 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -170 0 0 {name=I3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -170 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 2820 -140 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 2720 -235 0 0 {name=l68 lab=left_drain}
-C {lab_pin.sym} 2900 -235 0 1 {name=l69 lab=left_low}
-T {drain sensors, wide pfet so they trip as the
-pair drains leave vdd, L=0.25 for leakage} 2420 -420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=D5 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 100 0 0 {name=l70 lab=inp}
-C {lab_pin.sym} 2220 70 0 1 {name=l71 lab=left_low}
-C {lab_pin.sym} 2220 100 0 1 {name=l72 lab=vss}
-C {lab_pin.sym} 2220 130 0 1 {name=l73 lab=left_low}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=D6 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 100 0 0 {name=l74 lab=inn}
-C {lab_pin.sym} 2420 70 0 1 {name=l75 lab=right_low}
-C {lab_pin.sym} 2420 100 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 2420 130 0 1 {name=l77 lab=right_low}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=D7 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 100 0 0 {name=l78 lab=refp}
-C {lab_pin.sym} 2620 70 0 1 {name=l79 lab=right_low}
-C {lab_pin.sym} 2620 100 0 1 {name=l80 lab=vss}
-C {lab_pin.sym} 2620 130 0 1 {name=l81 lab=right_low}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=D8 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 100 0 0 {name=l82 lab=refn}
-C {lab_pin.sym} 2820 70 0 1 {name=l83 lab=left_low}
-C {lab_pin.sym} 2820 100 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 2820 130 0 1 {name=l85 lab=left_low}
-T {second neutralisers, each on the sensor of its own
-pair drain, return the channel charge the pairs
-draw as the drains fall into triode} 2160 190 0 0 0.15 0.15 {}
