@@ -496,9 +496,10 @@ comparator and the OTA input precharge of failure note 33 (started 16:42 UTC on 
 codes off, 5 LSB at ss_cold and ss_hot and 3 LSB at ff_hot, against 2, 2, 3 and 2 LSB
 in the CI run of 90089bb, and ``signoff sim ... ramp --corner tt`` with the precharge
 alone (started 14:34 UTC on the same day) gave 2 LSB with 13 codes off. The wake at
-ss_cold gave 3 and 4 LSB, where it had met its row. The second neutralisers on the
-inputs add to the kick that the S&H output takes at the decision (failure note 33), so
-the converter got worse while the comparator's own rows got better. The comparator is
+ss_cold gave 3 and 4 LSB, where it had met its row. The new neutralisers also act on
+the comparator inputs, so they change the kick that the S&H output takes at the
+decision (failure note 33). How they change it was not measured. The converter got
+worse while the comparator's own rows in the ``cmp_offset`` runs above got better. The comparator is
 back to its drawing before this note, and ``tap_kick`` and ``threshold_error`` stay in
 ``signoff/pending`` with the figures of the CI run of 90089bb. A comparator change must
 be judged on the ramp as well as on ``cmp_offset``.
