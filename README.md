@@ -10,12 +10,11 @@ RSD correction is synthesisable SystemVerilog.
 
 This release is the whole converter in transistors. Every analog block is a hand-drawn
 xschem schematic, and the S&H core is drawn in Magic and simulated from its extracted
-netlist wherever a row names it. The last CI run ended SIGNOFF FAIL, because the clamp of
-the OTA outputs to `vcm`, made in this release, leaves the OTA inputs without a common
-mode at wake-up, so the first valid codes come out 2 to 11 LSB off (failure note 32).
-Those rows were missing from `signoff/pending` in that run and were added from its report
-afterwards; CI has not been run again on this commit. At ss_cold the S&H also carries
-about 4 % of the other channel's previous sample into each hold (section 3).
+netlist wherever a row names it. The last CI run, on a clean clone, ended SIGNOFF OPEN:
+every row that it missed is listed in `signoff/pending`. The ramp misses by 2 to 3 LSB
+near both ends of the range, because the stage-1 flash kicks the S&H output at the very
+moment it decides (failure note 33), and at ss_cold the S&H also carries about 4 % of
+the other channel's previous sample into each hold (section 3).
 
 ## 1. Block diagram
 
@@ -46,35 +45,34 @@ The top cell `adc_top` (`spice/adc_top.sp`) has the following ports.
 ## 3. Results
 
 All figures below come from the whole `signoff run signoff/rigpipe6.toml` that `.ci/run`
-made on a clean clone of commit 90089bb, with an empty HOME, started on Wed Dec 23
-09:20:19 UTC 2026 and ended at 10:17:17 (57 minutes, with a review's simulations sharing
-the machine). Each figure is copied from that run's `build/signoff/rigpipe6/spec/values.csv`.
-`sha_core` was simulated from its extracted layout in every bench that holds it, and every
-other block from its schematic. The run ended SIGNOFF FAIL because `ramp_tt`, `wake` and
-`wake_code_error` failed without a pending row. The worst corner is given unless the row
-names one.
+made on a clean clone of commit 6b6d915, with an empty HOME, started on Wed Dec 23
+17:31:49 UTC 2026 and ended at about 18:24 (`ci time: 3129 s`). Each figure is copied from
+that run's `build/signoff/rigpipe6/spec/values.csv` or, for the wake time, from its wake
+runs' `post.log`. `sha_core` was simulated from its extracted layout in every bench that
+holds it, and every other block from its schematic. The run ended SIGNOFF OPEN. The worst
+corner is given unless the row names one.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | `ramp_tt`: 64-sample ramp, worst code error at tt | <= 1 LSB | 2 LSB | missed, pending |
 | `ramp`: the same at every corner | <= 1 LSB | 3 LSB (ss_hot), 2 LSB at the other corners | missed, pending |
-| `settle`: S&H error at +91 ns | <= 4 mV | 0.27 mV (ss_hot) | met |
-| `gain_mismatch`: mean +- 3 sigma, 30 samples at tt | +-1.0 % | -0.54 % | met |
-| `wake`: enable to first good code, codes 1 and 55 | <= 1000 ns | 542.7 to 544.0 ns at three points, no figure at five (a valid code 3 to 11 LSB off) | missed, pending |
+| `settle`: S&H error at +91 ns | <= 4 mV | 0.26 mV (ss_hot) | met |
+| `gain_mismatch`: mean +- 3 sigma, 30 samples at tt | +-1.0 % | -0.57 % | met |
+| `wake`: enable to first good code, codes 1 and 55 | <= 1000 ns | 542.7 to 544.0 ns at three points, no figure at five (a valid code 3 to 7 LSB off) | missed, pending |
 | `pdown`: power-down current at ff_hot | <= 5 uA | 0.22 uA | met |
 | `power`: 11 MS/s at tt | <= 3.0 mW | 1.31 mW | met |
-| `sha_pm`, `sha_cm_pm` | >= 60, >= 45 deg | 77.4 (ss_cold), 87.1 (ff_hot) deg | met |
-| `mdac_pm`, `mdac_cm_pm` | >= 60, >= 45 deg | 85.5 (ss_cold), 80.1 (tt) deg | met |
-| `bias_start` | <= 1000 ns | 136.7 ns (ss_cold) | met |
+| `sha_pm`, `sha_cm_pm` | >= 60, >= 45 deg | 77.4 (ss_cold), 83.5 (ff_hot) deg | met |
+| `mdac_pm`, `mdac_cm_pm` | >= 60, >= 45 deg | 85.6 (ss_cold), 80.1 (tt) deg | met |
+| `bias_start` | <= 1000 ns | 136.6 ns (ss_cold) | met |
 | `bias_ramp` | 0.98 to 1.02 | 1.00 | met |
 | `sha_ota_offset` (own), 3 sigma, 30 samples at tt | <= 3 mV | 2.93 mV | met |
-| `mdac_ota_offset` (own), 3 sigma, 30 samples at tt | <= 5 mV | 4.11 mV | met |
+| `mdac_ota_offset` (own), 3 sigma, 30 samples at tt | <= 5 mV | 3.72 mV | met |
 | `comparator_offset` (own), 3 sigma, 30 samples at tt | <= 12 mV | 10.28 mV | met |
 | `clkgen_margin` (own), 49 to 51 % duty | >= 45.45 ns | 67.35 ns (ss_cold, 51 %) | met |
 | `clkgen_order` (own) | 1 | 1 | met |
-| `wake_code_error` (own) | <= 1 LSB | 11 LSB (ff_hot, code 1) | missed, pending |
-| `sha_memory` (own), share of the other channel's sample | +-0.5 % | 4.13 % (ss_cold) | missed, pending |
-| `cm_error` (own), OTA output common mode minus tap 16 | +-2 mV | 2.95 mV (ss_hot) | missed, pending |
+| `wake_code_error` (own) | <= 1 LSB | 7 LSB (ff_hot, code 1) | missed, pending |
+| `sha_memory` (own), share of the other channel's sample | +-0.5 % | 4.11 % (ss_cold) | missed, pending |
+| `cm_error` (own), OTA output common mode minus tap 16 | +-2 mV | 2.93 mV (ss_hot) | missed, pending |
 | `threshold_error` (own), comparator 13 | +-8 mV | 11.23 mV (ss_cold) | missed, pending |
 | `tap_kick` (own) | <= 3 mV | 14.11 mV (ff_hot) | missed, pending |
 | model, logic bench, reset test and flow rows | | not built | pending |
@@ -165,23 +163,22 @@ equal length.
 
 The table gives the time of one run of each bench at ss_hot (the mismatch benches at tt,
 the power benches at their own corner) in the CI run of section 3, from the write times
-of each run's deck and log. ngspice runs on one thread, and eight runs shared the machine
-with a review's runs, so these times are longer than on an idle machine.
+of each run's deck and log. ngspice runs on one thread, and eight runs shared the machine.
 
 | Bench | Runs in the whole sign-off | Time-out | Time of one run |
 |---|---|---|---|
-| ramp | 4 | 80 min | 2255 s (2411 s at tt, 2599 s at ss_cold) |
-| wake | 8 | 30 min | 588 s |
-| power | 1 (tt) | 20 min | 489 s |
-| settle | 4 | 20 min | 307 s |
-| gain | 30 (tt) and 4 | 10 min | 290 s |
-| clkgen | 12 | default | 134 s |
-| pdown | 1 (ff_hot) | default | 104 s |
-| startup | 4, and 8 more for the planted faults | default | 44 s |
-| cmp_offset | 30 (tt) and 4 | default | 42 s |
-| sha_loop, mdac_loop, ota_offset | 4, 4, 30 | default | 6, 3 and 2 s |
+| ramp | 4 | 80 min | 1733 s (1884 s at tt, 2184 s at ss_cold) |
+| wake | 8 | 30 min | 683 s |
+| power | 1 (tt) | 20 min | 557 s |
+| clkgen | 12 | default | 202 s |
+| settle | 4 | 20 min | 173 s |
+| gain | 30 (tt) and 4 | 10 min | 156 s |
+| pdown | 1 (ff_hot) | default | 107 s |
+| startup | 4, and 8 more for the planted faults | default | 92 s |
+| cmp_offset | 30 (tt) and 4 | default | 40 s |
+| sha_loop, mdac_loop | 4, 4 | default | 5 and 3 s |
 
-The ramp at ss_cold took 43 minutes, more than half of its 80-minute time-out on this
-loaded machine, so bringing the ramp down (R8 of the design review) is still open. About
-half of a ramp or wake run goes to the time steps that the co-simulated logic forces
-(failure note 27 records the try with kit-cell logic).
+Every run took at most half of its time-out, the ramp at ss_cold (36 minutes of 80) and
+the power run (557 s of 20 minutes) coming closest, so bringing the ramp down (R8 of the
+design review) is still open. About half of a ramp or wake run goes to the time steps
+that the co-simulated logic forces (failure note 27 records the try with kit-cell logic).
