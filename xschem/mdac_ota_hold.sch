@@ -194,9 +194,9 @@ C {lab_pin.sym} 120 580 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 580 2 0 {name=SIpp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 580 0 1 {name=l42 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 240 580 0 0 {name=l43 sig_type=std_logic lab=vdd}
-T {minimum size: a few pF from 0 to vsum
-in the long hold, and its charge on
-release is small and the same both sides} 100 660 0 0 0.2 0.2 {}
+T {minimum size: the long hold leaves time
+to charge the inputs, and the charge on
+release stays small and alike on both sides} 100 660 0 0 0.2 0.2 {}
 N 640 520 760 520 {}
 N 760 520 880 520 {}
 N 760 520 760 550 {}
