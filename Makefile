@@ -11,7 +11,7 @@ LEAVES   := sha_core sha_ota mdac_bank mdac_ota comparator ladder bias clkgen \
             ladder_switch ladder_segment ladder_top \
             sha_ota_core sha_ota_cmfb sha_ota_hold sha_ota_run \
             mdac_ota_core mdac_ota_cmfb mdac_ota_hold mdac_ota_run ota_booster \
-            sha_phase sha_boost sha_cap sha_gap sha_centre
+            sha_phase sha_boost sha_cap sha_gap sha_centre comparator_track
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/rigpipe6.toml
 
@@ -74,12 +74,23 @@ layout: build/layout/sha_core.gds
 build: netlists cosim gates build/gates/kit_cells.spice layout
 
 # ---------------------------------------------------------------- converter run
-# Runs the ramp at the typical corner and prints its codes and errors.
+# Runs the ramp at the typical corner and prints its codes and errors. The
+# rows are judged by `make test`, so a missed row does not fail this target,
+# while a simulation that leaves no data does.
+RAMP_DATA := build/signoff/rigpipe6.sim.ramp/spec/ramp/tt/ramp.dat
+
 .PHONY: converter
 converter: build
-	signoff sim $(CONFIG) ramp --corner tt
-	SIGNOFF_VDD=1.8 python3 benches/figures.py ramp --list \
-	  --data build/signoff/rigpipe6.sim.ramp/spec/ramp/tt/ramp.dat
+	@rm -f $(RAMP_DATA)
+	@echo "ramp at tt: one ngspice run of about 30 minutes, elapsed time every minute"
+	@start=$$(date +%s); \
+	( while sleep 60; do echo "ramp at tt: running for $$(( ($$(date +%s) - start) / 60 )) min"; done ) & \
+	ticker=$$!; \
+	signoff sim $(CONFIG) ramp --corner tt > build/ramp-tt.log 2>&1; status=$$?; \
+	kill $$ticker; \
+	cat build/ramp-tt.log; \
+	test -s $(RAMP_DATA) || { echo "ramp at tt: the simulation left no data (signoff exit $$status)"; exit 1; }
+	SIGNOFF_VDD=1.8 python3 benches/figures.py ramp --list --data $(RAMP_DATA)
 
 # ---------------------------------------------------------------- checks
 .PHONY: test unit signoff

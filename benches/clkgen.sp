@@ -23,7 +23,7 @@ vvss   vss 0 0
 
 * ---------------------------------------------------------------- device under test
 xdut vdd vss clk en rdy vsum pa pb ps_bst pa_bp_bst pb_bp_bst ha hb ha_bst hb_bst
-+    m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run cma cmb clkgen
++    m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run cma cmb fl_bst clkgen
 
 * ---------------------------------------------------------------- plain loads
 xcpa      pa      vss sky130_fd_pr__cap_mim_m3_1 w=10   l=10
@@ -57,10 +57,17 @@ xlm2s   m2_sum_bst vsum vss boosted_load
 xlm1a   m1_amp_bst vsum vss boosted_load
 xlm2a   m2_amp_bst vsum vss boosted_load
 
+* 84 flash track switches of W = 1 um
+xlfl1   fl_bst     vsum vss boosted_load
+xlfl2   fl_bst     vsum vss boosted_load
+xlfl3   fl_bst     vsum vss boosted_load
+xlfl4   fl_bst     vsum vss boosted_load
+xlfl5   fl_bst     vsum vss boosted_load
+
 * ---------------------------------------------------------------- analysis
 .control
 save clk vdd vsum pa pb ps_bst pa_bp_bst pb_bp_bst ha hb ha_bst hb_bst m1_sum_bst m2_sum_bst
-+ m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run vvdd#branch vvsum#branch
++ m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run fl_bst vvdd#branch vvsum#branch
 tran 20p 1106n
 
 * Measured edges and their neighbours
@@ -79,13 +86,14 @@ if t_fprev < 0 | t_r < 0 | t_f < 0 | t_rnext < 0
   echo "clk edges not found"
 end
 
-* Events after each edge in phase-table order, with their order group
-set r_names  = ( ps_bst m2_sum_bst cmp pb_bp_bst pb m1_amp_bst ha ha_bst pa hb pa_bp_bst ps_bst hb_bst m1_sum_bst m2_amp_bst l2 clk_dig cmp )
-set f_names  = ( ps_bst m1_sum_bst cmp pa_bp_bst pa m2_amp_bst hb hb_bst pb ha pb_bp_bst ps_bst ha_bst m2_sum_bst m1_amp_bst l1 clk_dig cmp )
-set dirs     = ( fall fall rise fall fall fall fall fall rise rise rise rise rise rise rise fall rise fall )
-set groups   = ( 1 1 2 3 4 4 5 5 6 6 6 6 6 6 6 7 7 8 )
-set boosted  = ( 1 1 0 1 0 1 0 1 0 0 1 1 1 1 1 0 0 0 )
-set rising   = ( 0 0 1 0 0 0 0 0 1 1 1 1 1 1 1 0 1 0 )
+* Events after each edge in phase-table order, with their order group; the flash
+* track opening and closing follow at the end
+set r_names  = ( ps_bst m2_sum_bst cmp pb_bp_bst pb m1_amp_bst ha ha_bst pa hb pa_bp_bst ps_bst hb_bst m1_sum_bst m2_amp_bst l2 clk_dig cmp fl_bst fl_bst )
+set f_names  = ( ps_bst m1_sum_bst cmp pa_bp_bst pa m2_amp_bst hb hb_bst pb ha pb_bp_bst ps_bst ha_bst m2_sum_bst m1_amp_bst l1 clk_dig cmp fl_bst fl_bst )
+set dirs     = ( fall fall rise fall fall fall fall fall rise rise rise rise rise rise rise fall rise fall fall rise )
+set groups   = ( 1 1 2 3 4 4 5 5 6 6 6 6 6 6 6 7 7 8 1 6 )
+set boosted  = ( 1 1 0 1 0 1 0 1 0 0 1 1 1 1 1 0 0 0 1 1 )
+set rising   = ( 0 0 1 0 0 0 0 0 1 1 1 1 1 1 1 0 1 0 0 1 )
 
 let all_ok = edge_ok
 let order_ok = 1

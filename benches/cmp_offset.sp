@@ -33,10 +33,13 @@ chn     inn     0       0.5p
 * ---------------------------------------------------------------- clock
 vclk    clks    0       pulse(0 {vdd} 2n 0.2n 0.2n 5n 20n)
 rclk    clks    clk     50
+* track switches open 0.5 ns ahead of the clock, gate at about vsum + vdd
+vtrk    trks    0       pulse({vdd + 1.1} 0 1.5n 0.2n 0.2n 6n 20n)
+rtrk    trks    trk     50
 
 * ---------------------------------------------------------------- comparators
-xzero   vdd 0 inp inn t16 t16 clk out0 outb0 comparator
-xtop    vdd 0 inp inn t29 t3 clk out13 outb13 comparator
+xzero   vdd 0 inp inn t16 t16 clk out0 outb0 trk comparator
+xtop    vdd 0 inp inn t29 t3 clk out13 outb13 trk comparator
 cl0     out0    0       10f
 clb0    outb0   0       10f
 cl13    out13   0       10f

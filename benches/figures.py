@@ -268,10 +268,90 @@ def burst_figures(columns, vdd):
     return result
 
 
+# ---------------------------------------------------------------- flash thresholds
+# Each outer comparator: its output, its input, its reference and the window
+# around the reference in which its decisions are counted.
+FLASH_COMPARATORS = (
+    ("c1", "sh", 0.030),
+    ("c14", "sh", 0.030),
+    ("s1", "res", 0.060),
+    ("s7", "res", 0.060),
+)
+TRACK_WINDOW = 10e-9      # the track switches open within this before the comparator clock
+DECISION_DELAY = 8e-9     # the NOR latch holds the decision well before this
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
+def flash_threshold(columns, name, signal, window, decisions, vdd):
+    """In-situ threshold of one comparator against its own reference, in V.
+
+    Each decision counts where the comparator's input minus its reference,
+    both taken when the track switches open, lies inside the window. The
+    threshold is the middle between the largest input that gave a low
+    output and the smallest that gave a high one."""
+    times = columns["time"]
+    lows, highs = [], []
+    for opened, decided in decisions:
+        offset = (value_at(times, columns[signal], opened)
+                  - value_at(times, columns["ref_" + name], opened))
+        if abs(offset) > window:
+            continue
+        if value_at(times, columns["out_" + name], decided + DECISION_DELAY) > vdd / 2:
+            highs.append(offset)
+        else:
+            lows.append(offset)
+    if not lows or not highs:
+        raise DataError("comparator %s does not change its decision inside the window" % name)
+    return (max(lows) + min(highs)) / 2
+
+
+def flash_figures(columns, vdd):
+    """Worst outer threshold error of both flashes, and the common mode of the
+    signal gates minus that of the reference gates at those decisions."""
+    names = ["cmp", "fl_bst", "sh", "res"]
+    for name, _, _ in FLASH_COMPARATORS:
+        names += ["ref_" + name, "out_" + name, "cm_" + name]
+    for name in names:
+        if name not in columns:
+            raise DataError("no vector %s" % name)
+    times = columns["time"]
+    ordered = sorted(columns["fl_bst"])
+    high = ordered[int(0.9 * (len(ordered) - 1))]
+    if high <= 0:
+        raise DataError("fl_bst never rises")
+    openings = crossings(times, columns["fl_bst"], high / 2, rising=False)
+    decisions = []
+    for decided in crossings(times, columns["cmp"], vdd / 2, rising=True):
+        if decided + DECISION_DELAY > times[-1]:
+            break
+        opened = [t for t in openings if decided - TRACK_WINDOW <= t < decided]
+        if not opened:
+            raise DataError("the track switches do not open before the comparator clock at %.4g s" % decided)
+        decisions.append((opened[-1], decided))
+
+    errors, common = [], []
+    for name, signal, window in FLASH_COMPARATORS:
+        errors.append(flash_threshold(columns, name, signal, window, decisions, vdd))
+        for opened, decided in decisions:
+            offset = (value_at(times, columns[signal], opened)
+                      - value_at(times, columns["ref_" + name], opened))
+            if abs(offset) <= window:
+                common.append(value_at(times, columns["cm_" + name], decided))
+    result = {"threshold_error_mv": round(worst_signed(errors) * 1e3, 3),
+              "cm_at_decision_mv": round(worst_signed(common) * 1e3, 3)}
+    for (name, _, _), error in zip(FLASH_COMPARATORS, errors):
+        result["error_%s_mv" % name] = round(error * 1e3, 3)
+    return result
+
+
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("figure", choices=["ramp", "wake", "burst"])
+    parser.add_argument("figure", choices=["ramp", "wake", "burst", "flash"])
     parser.add_argument("--data", default=None)
     parser.add_argument("--first-edge", type=int, default=8)
     parser.add_argument("--samples", type=int, default=64)
@@ -296,6 +376,9 @@ def main(argv=None):
         elif args.figure == "wake":
             columns = read_table(args.data or os.path.join(folder, "wake.dat"))
             result = wake_figures(columns, vdd)
+        elif args.figure == "flash":
+            columns = read_table(args.data or os.path.join(folder, "flash.dat"))
+            result = flash_figures(columns, vdd)
         else:
             columns = read_table(args.data or os.path.join(folder, "burst.dat"))
             result = burst_figures(columns, vdd)

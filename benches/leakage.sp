@@ -36,7 +36,7 @@ xladder vdd_ladder 0 en vrefp vrefn vrp vrn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t
 + t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ladder
 xbias vdd_bias 0 en ib_sha ib_mdac vsum rdy bias
 xclk vdd_clkgen 0 clk en rdy vsum pa pb ps_bst pa_bp_bst pb_bp_bst ha hb ha_bst hb_bst
-+ m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run cma cmb clkgen
++ m1_sum_bst m2_sum_bst m1_amp_bst m2_amp_bst cmp l1 l2 clk_dig ch run cma cmb fl_bst clkgen
 xshcore vdd_shcore 0 vinp vinn vsum sum_p sum_n shp shn pa pb ps_bst pa_bp_bst pb_bp_bst
 + ha hb ha_bst hb_bst sha_core
 xshota vdd_shota 0 sum_p sum_n shp shn ib_sha t16 vcm cma cmb run vsum sha_ota
@@ -46,10 +46,10 @@ xbank2 vdd_banks 0 shp shn vsum msum_p msum_n resp resn vrp vrn c1 c2 c3 c4 c5 c
 + c10 c11 c12 c13 c14 pb m2_sum_bst pa m2_amp_bst l2 mdac_bank
 xmdota vdd_mdota 0 msum_p msum_n resp resn ib_mdac t16 vcm cma cmb run vsum mdac_ota
 xflash1 vdd_flash 0 shp shn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
-+ t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 cmp
++ t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 cmp fl_bst
 + c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 flash1
 xflash2 vdd_flash 0 resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
-+ t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 cmp
++ t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 cmp fl_bst
 + s1 s2 s3 s4 s5 s6 s7 flash2
 xlogic vdd_logic 0 clk_dig en rdy ch c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 + s1 s2 s3 s4 s5 s6 s7 code0 code1 code2 code3 code4 code5 code_ch valid rsd_logic

@@ -89,8 +89,11 @@ xparn  inn  0   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 * the settling
 vcmp   cmp_src 0 0
 rcmp   cmp_src cmp 50
+* Track switches on, as the flash booster holds them while the OTA settles
+vtrk   trk_src 0 {vdd + 1.1}
+rtrk   trk_src trk 50
 xflash vdd 0 outp outn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 cmp
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 cmp trk
 + s1 s2 s3 s4 s5 s6 s7 flash2
 
 * ---------------- analysis

@@ -291,8 +291,8 @@ every leaf netlist and rendering the schematics. The table gives each of its fin
        run found valid codes 4 LSB off after the second wake-up (failure note 30).
      - The burst rows, recorded in the README; the miss stands in ``signoff/pending``.
 
-4. Review of this issue's changes
-=================================
+4. Review of the vcm clamp, the hold delay and the drawn core
+==============================================================
 
 The clamp of the OTA outputs to ``vcm``, the later start of each S&H hold and the drawn
 S&H core were given to one reviewer who had no part in them. The reviewer read the

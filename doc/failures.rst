@@ -402,9 +402,6 @@ at code 4. The flash needs its kick kept off the S&H output at the
 decision, for example by a preamplifier or an input buffer, and the ramp and wake rows
 stay in ``signoff/pending`` with the figures of the CI run.
 
-=======
-precharge, checked against both clamp targets.
-
 34. Neutralisers released ahead of the tail
 ===========================================
 
@@ -503,3 +500,41 @@ worse while the comparator's own rows in the ``cmp_offset`` runs above got bette
 back to its drawing before this note, and ``tap_kick`` and ``threshold_error`` stay in
 ``signoff/pending`` with the figures of the CI run of 90089bb. A comparator change must
 be judged on the ramp as well as on ``cmp_offset``.
+
+35. Crossed pairs that follow the input common mode
+===================================================
+
+The stage-1 thresholds moved with the common mode of the S&H output, because the
+signal pair and the reference pair of each comparator share one clocked tail, and the
+pair at the higher common mode takes the larger share of its current. A copy of the
+``cmp_offset`` deck with the references of comparator 1 held at 0.9 V -+ 203.1 mV
+gave the m = 13 threshold 120 mV high at an input common mode of 0.84 V and 79 mV low
+at 0.96 V at tt (about 2 mV per mV), and 137 and 103 mV at ss_cold. Fourteen
+comparators kick the S&H output by more than that at every decision (failure note 33).
+A copy with all fourteen comparators on a 1 kOhm and 1 pF source, the ladder of the
+project and the input near the m = -13 threshold put comparator 1's decision 41.9 mV
+off at tt and 42.3 mV off at ss_cold, with the source kicked by 89 mV in common mode
+and 78 mV differentially.
+
+Three other front ends were tried in copies of that deck and dropped. Input devices in
+triode with their sources on ground (the Lewis and Gray form) gave a threshold that
+follows the common mode by less than 0.3 mV per mV at tt, but at ss_cold its pfet latch
+stalls near mid-supply (the nfet and pfet thresholds add up to about vdd there), and
+with the latch precharged high the latch nfets and the clocked switches in series with
+the inputs carry their mismatch into the input at 2 to 5 times, so 16 of 30 mismatch
+samples left the 45 mV search range of ``cmp_offset``. Larger series devices brought
+that down to 0.6 times but pushed the inputs out of triode, and the common-mode
+sensitivity came back to 0.6 to 2 mV per mV. A preamplifier with fixed tails has no
+headroom, because at m = 13 its lower gates sit at 0.70 V and nfet_01v8 needs most of
+that at ss_cold.
+
+The comparator core is kept, and each of its four gates now reaches its input through
+a track switch (nfet, W = 1 um) and holds a 5 by 5 um cap_mim_m3_1 (new leaf
+``comparator_track``). The switches open on ``fl_bst`` falling, before the comparator
+clock rises, so the charge that the decision draws comes from the gate capacitors and
+never reaches the S&H output, the MDAC output or the ladder. At the threshold both pairs
+see the same gate voltages, so both take the same kick. ``fl_bst`` has the timing of
+``ps_bst`` and comes from a booster of its own in ``clkgen``, so that the 84 switch
+gates never slow the sampling instant. The same 1 kOhm and 1 pF copy gave comparator 1
+within 3.3 mV at tt and 5.0 mV at ss_cold, and ``signoff sim ... cmp_offset`` gave the
+results below.

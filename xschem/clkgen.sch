@@ -40,6 +40,7 @@ C {opin.sym} -400 390 0 0 {name=p23 lab=ch}
 C {opin.sym} -400 420 0 0 {name=p24 lab=run}
 C {opin.sym} -400 450 0 0 {name=p25 lab=cma}
 C {opin.sym} -400 480 0 0 {name=p26 lab=cmb}
+C {opin.sym} -400 510 0 0 {name=p27 lab=fl_bst}
 T {enable register and clock buffer} 120 160 0 0 0.25 0.25 {}
 C {clkgen_enable.sym} 200 300 0 0 {name=xenable}
 C {lab_pin.sym} 120 260 0 0 {name=l1 sig_type=std_logic lab=clk}
@@ -320,3 +321,13 @@ C {lab_pin.sym} 2760 1730 0 0 {name=lw48 sig_type=std_logic lab=vss}
 C {capa.sym} 2880 1700 0 0 {name=Cw_cmb m=1 value=10f device="wire load estimate"}
 C {lab_pin.sym} 2880 1670 0 0 {name=lw49 sig_type=std_logic lab=cmb}
 C {lab_pin.sym} 2880 1730 0 0 {name=lw50 sig_type=std_logic lab=vss}
+C {clkgen_booster_ps.sym} 2100 -160 0 0 {name=xboost_fl}
+C {lab_pin.sym} 2020 -180 0 0 {name=l200 sig_type=std_logic lab=a_off0}
+C {lab_pin.sym} 2020 -160 0 0 {name=l201 sig_type=std_logic lab=b_off0}
+C {lab_pin.sym} 2020 -140 0 0 {name=l202 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 2180 -180 0 1 {name=l203 sig_type=std_logic lab=fl_bst}
+C {lab_pin.sym} 2060 -220 0 0 {name=l204 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2060 -100 0 0 {name=l205 sig_type=std_logic lab=vss}
+T {flash track switches, same timing as ps_bst
+on a booster of its own, so the 84 switch gates
+never slow the sampling instant} 2000 -300 0 0 0.2 0.2 {}

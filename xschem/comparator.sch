@@ -9,7 +9,9 @@ V {}
 S {}
 E {}
 T {comparator} 200 -760 0 0 0.5 0.5 {}
-T {Decides the sign of (inp - inn) - (refp - refn) on the rising edge of clk and holds it in the NOR latch while clk is low.} 200 -700 0 0 0.2 0.2 {}
+T {Decides the sign of (inp - inn) - (refp - refn) on the rising edge of clk and holds it in the NOR latch while clk is low.
+Each input reaches its gate through a track switch that opens when trk falls, before clk rises, so the charge that the
+decision draws comes from the gate capacitors and never kicks the S&H output, the MDAC output or the ladder.} 200 -700 0 0 0.2 0.2 {}
 T {wire load estimates} 200 520 0 0 0.25 0.25 {}
 N 320 -420 1080 -420 {}
 N 320 -420 320 -360 {}
@@ -59,13 +61,21 @@ N 700 0 800 0 {}
 N 800 0 1000 0 {}
 N 700 0 700 370 {}
 N 700 400 700 460 {}
-N 200 -60 360 -60 {}
+N 60 -60 100 -60 {}
+N 220 -60 360 -60 {}
+N 60 -140 160 -140 {}
+N 160 -140 160 -100 {}
 N 360 -60 360 260 {}
 N 640 -60 640 260 {}
-N 640 260 640 320 {}
+N 640 260 640 360 {}
+N 620 360 640 360 {}
+N 460 360 500 360 {}
 N 760 -60 760 260 {}
-N 760 260 760 320 {}
-N 1040 -60 1200 -60 {}
+N 760 260 760 360 {}
+N 760 360 820 360 {}
+N 940 360 980 360 {}
+N 1040 -60 1170 -60 {}
+N 1290 -60 1310 -60 {}
 N 1040 -60 1040 260 {}
 N 1420 -520 1420 -450 {}
 N 1420 -230 1420 -160 {}
@@ -125,16 +135,16 @@ N 1860 -560 1540 -560 {}
 N 1540 -560 1540 -450 {}
 C {iopin.sym} 320 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 700 460 0 0 {name=p2 lab=vss}
-C {ipin.sym} 200 -60 0 0 {name=p3 lab=inp}
-C {ipin.sym} 1200 -60 0 1 {name=p4 lab=inn}
-C {ipin.sym} 760 320 0 1 {name=p5 lab=refp}
-C {ipin.sym} 640 320 0 0 {name=p6 lab=refn}
+C {ipin.sym} 60 -60 0 0 {name=p3 lab=inp}
+C {ipin.sym} 1310 -60 0 1 {name=p4 lab=inn}
+C {ipin.sym} 980 360 0 1 {name=p5 lab=refp}
+C {ipin.sym} 460 360 0 0 {name=p6 lab=refn}
 C {ipin.sym} 660 400 0 0 {name=p7 lab=clk}
 C {opin.sym} 1920 -290 0 0 {name=p8 lab=out}
 C {opin.sym} 1920 130 0 0 {name=p9 lab=outb}
 C {sky130_fd_pr/nfet_01v8.sym} 680 400 0 0 {name=MT L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {tail, pulls down within the clock edge,
-off leakage 1 nA at ff_hot} 800 400 0 0 0.15 0.15 {}
+off leakage 1 nA at ff_hot} 760 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=M1 L=1 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -60 0 1 {name=l9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 -60 0 1 {name=M2 L=1 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -234,3 +244,24 @@ C {lab_pin.sym} 800 620 0 0 {name=l46 lab=vss}
 C {capa.sym} 900 590 0 0 {name=Cw_outb m=1 value=6f device="wire load estimate"}
 C {lab_pin.sym} 900 560 0 0 {name=l47 lab=outb}
 C {lab_pin.sym} 900 620 0 0 {name=l48 lab=vss}
+C {comparator_track.sym} 160 -60 0 0 {name=xtrack_inp}
+C {lab_pin.sym} 160 -20 0 0 {name=l49 lab=vss}
+C {comparator_track.sym} 1230 -60 0 1 {name=xtrack_inn}
+C {lab_pin.sym} 1230 -100 0 0 {name=l50 lab=trk}
+C {lab_pin.sym} 1230 -20 0 0 {name=l51 lab=vss}
+C {comparator_track.sym} 560 360 0 0 {name=xtrack_refn}
+C {lab_pin.sym} 560 320 0 0 {name=l52 lab=trk}
+C {lab_pin.sym} 560 400 0 0 {name=l53 lab=vss}
+C {comparator_track.sym} 880 360 0 1 {name=xtrack_refp}
+C {lab_pin.sym} 880 320 0 0 {name=l54 lab=trk}
+C {lab_pin.sym} 880 400 0 0 {name=l55 lab=vss}
+T {track switches and gate capacitors, one for each input,
+all alike so that both pairs take the same kick} 60 -200 0 0 0.15 0.15 {}
+C {capa.sym} 1000 590 0 0 {name=Cw_trk m=1 value=4f device="wire load estimate"}
+C {lab_pin.sym} 1000 560 0 0 {name=l56 lab=trk}
+C {lab_pin.sym} 1000 620 0 0 {name=l57 lab=vss}
+C {ipin.sym} 60 -140 0 0 {name=p10 lab=trk}
+C {lab_wire.sym} 300 -60 0 0 {name=l58 lab=gate_inp}
+C {lab_wire.sym} 1110 -60 0 0 {name=l59 lab=gate_inn}
+C {lab_wire.sym} 630 360 0 0 {name=l60 lab=gate_refn}
+C {lab_wire.sym} 800 360 0 0 {name=l61 lab=gate_refp}
