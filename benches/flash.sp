@@ -17,7 +17,9 @@
 
 .param en_at      = 5n
 .param clk_pulses = 0
-.param first      = 8
+* The staircase starts once both common modes have settled from the wake-up
+* (failure note 30), so that it measures the thresholds of steady operation.
+.param first      = 10
 .param samples    = 32
 .param step1      = 3m
 .param step2      = 1.25m

@@ -344,3 +344,83 @@ the ramp, mismatch samples and the burst were not run in that review.
      - moderate
      - Not fixed yet. Drive the bench at the measured ``vsum`` extremes.
      - None yet.
+
+5. Review of the corners and layout work
+========================================
+
+The release with the drawn S&H core was reviewed by running CI on a clean clone with an
+empty HOME, running ``make`` in a fresh clone, reading the ramp tables of that run,
+rendering five schematics and simulating one comparator alone at tt. The table gives
+each of its findings (C1 to C9), the fix taken and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - ``ramp_tt``, met before, was missed with 2 LSB and stood in the pending list.
+     - serious
+     - Fixed with C2. Its pending line is gone.
+     - ``ramp_tt`` and ``ramp``.
+   * - C2
+     - The comparator's crossed pairs share one tail, so the outer thresholds follow
+       the input common mode at about 1.7 mV per mV, while fourteen comparators kick
+       the S&H output's common mode by 160 mV at the decision.
+     - serious
+     - Every comparator input now reaches its gate through a track switch that opens
+       on ``fl_bst``, ahead of the comparator clock, and holds a gate capacitor, so the
+       kick stays inside the comparator and both pairs take the same kick (failure
+       note 35). ``fl_bst`` comes from a booster of its own.
+     - ``flash`` bench (in-situ outer thresholds of both flashes, row
+       ``flash_threshold``), ``cmp_offset`` (``threshold_error``, ``tap_kick``,
+       ``comparator_offset``), ``clkgen`` (the track opening is ordered before the
+       comparator clock), ``ramp``.
+   * - C3
+     - ``valid`` rose a fixed three cycles after reset release while both common modes
+       still settled, and the wake bench enabled at one phase of the clock only.
+     - serious
+     - See the wake-up entries of section 6.
+     - ``wake`` and ``wake_code_error``.
+   * - C4
+     - ``gain_mismatch`` was judged at tt alone, and ss_cold gives 3.99 %.
+     - serious
+     - The lock now runs the 30 samples at every corner. See section 6 for the S&H
+       memory at ss_cold and the shorter ``gain`` deck.
+     - ``gain_mismatch`` and ``sha_memory`` at every corner.
+   * - C5
+     - The kit-cell logic gave wrong codes inside the converter with no known cause.
+     - moderate
+     - See section 6.
+     - ``logic-gates`` in ``signoff/pending`` until the flow's netlist runs in the
+       converter.
+   * - C6
+     - The MDAC OTA's common-mode loop has 23.2 degrees at ff, -40 C, 1.98 V and high
+       passives.
+     - moderate
+     - Not fixed yet.
+     - ``crossing-mdac-cm-margin`` in ``signoff/pending``.
+   * - C7
+     - The clean-clone CI run took 46 minutes, and the lock adds 90 ``gain`` runs.
+     - moderate
+     - The ``gain`` deck is shortened (section 6). The run time of the whole CI is in
+       the README.
+     - The README's run-time table.
+   * - C8
+     - A merge left a conflict marker in the failure notes, and a section title of this
+       document spoke of an issue.
+     - minor
+     - Both mended.
+     - None needed.
+   * - C9
+     - ``make`` in a fresh clone ran the ramp for 24 minutes without a line of
+       progress, printed one summary line and exited 2 on a missed row.
+     - moderate
+     - ``make`` prints the elapsed time every minute while the ramp runs, then every
+       code beside its ideal code and error, and exits 0 whenever the simulation left
+       its data. Judging the rows is ``make test``'s.
+     - ``make`` in a fresh clone.

@@ -538,3 +538,12 @@ see the same gate voltages, so both take the same kick. ``fl_bst`` has the timin
 gates never slow the sampling instant. The same 1 kOhm and 1 pF copy gave comparator 1
 within 3.3 mV at tt and 5.0 mV at ss_cold, and ``signoff sim ... cmp_offset`` gave the
 results below.
+
+The ``flash`` bench then found stage-2 comparator 1 deciding high at ss_cold with -62,
+-50 and -35 mV on its held gates (``signoff sim ... flash --corner ss_cold``, started
+22:34 UTC, and a copy of its deck with the comparator's inner nets saved). The
+neutralisers D1 to D4, whose channels sit on the now floating gates, lifted the gates
+at the clock edge by 50 to 100 mV, more where the gate was higher, and the drains
+took the difference before the pairs drew. Without them the same copy decided every
+one of those inputs right. The kick that they were there to cancel no longer leaves
+the comparator, so D1 to D4 are taken out.

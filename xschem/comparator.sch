@@ -65,7 +65,6 @@ N 60 -60 100 -60 {}
 N 220 -60 360 -60 {}
 N 60 -140 160 -140 {}
 N 160 -140 160 -100 {}
-N 360 -60 360 260 {}
 N 640 -60 640 260 {}
 N 640 260 640 360 {}
 N 620 360 640 360 {}
@@ -76,7 +75,6 @@ N 760 360 820 360 {}
 N 940 360 980 360 {}
 N 1040 -60 1170 -60 {}
 N 1290 -60 1310 -60 {}
-N 1040 -60 1040 260 {}
 N 1420 -520 1420 -450 {}
 N 1420 -230 1420 -160 {}
 N 1380 -450 1380 -280 {}
@@ -155,24 +153,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 620 -60 0 1 {name=M4 L=1 W=6 nf=2 mult=1 ad=0.87 
 C {lab_pin.sym} 600 -60 0 0 {name=l10 lab=vss}
 T {signal pair (outer) sized for the 12 mV 3-sigma offset,
 reference pair (inner) the same so every threshold is exact} 300 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 260 0 0 {name=D1 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 230 0 1 {name=l13 lab=clk}
-C {lab_pin.sym} 400 260 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 400 290 0 1 {name=l15 lab=clk}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 1 {name=D2 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 230 0 0 {name=l22 lab=clk}
-C {lab_pin.sym} 1000 260 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1000 290 0 0 {name=l24 lab=clk}
-C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=D3 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l19 lab=clk}
-C {lab_pin.sym} 800 260 0 1 {name=l20 lab=vss}
-C {lab_pin.sym} 800 290 0 1 {name=l21 lab=clk}
-C {sky130_fd_pr/nfet_01v8.sym} 620 260 0 1 {name=D4 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 230 0 0 {name=l16 lab=clk}
-C {lab_pin.sym} 600 260 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} 600 290 0 0 {name=l18 lab=clk}
-T {kickback neutralisers, half the input device area
-so the gate charge cancels at the clock edge} 300 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -240 0 1 {name=M5 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 560 -240 0 0 {name=l1 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -240 0 0 {name=M6 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
