@@ -2,8 +2,15 @@
 * adc_top_gates.sp   rigpipe6 top, logic as kit cells in transistors
 * ----------------------------------------------------------------------------
 * The power benches use this top, because logic leakage is a third of the
-* power-down budget. The bench includes build/gates/rsd_logic.spice. The ramp
-* does not run on it yet, because its codes come out wrong there (failure 27).
+* power-down budget. The bench includes build/gates/rsd_logic.spice.
+
+* The kit's cell netlists give no junction areas, so a cell node holds about
+* 1 fC, under ngspice's default charge tolerance of 10 fC. The time step then
+* ignores the cells and spans the whole clk_dig edge, and a flop captures its
+* neighbour's new output. The tolerance is set below the cells' charge, for
+* the whole deck, to avoid that (failure note 27).
+.options chgtol=1e-16
+
 .subckt adc_top vdd vss vinp vinn vrefp vrefn vcm clk en
 + code5 code4 code3 code2 code1 code0 code_ch valid
 xcore vdd vss vinp vinn vrefp vrefn vcm clk en
