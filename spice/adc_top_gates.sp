@@ -4,9 +4,9 @@
 * The power benches use this top, because logic leakage is a third of the
 * power-down budget. The bench includes build/gates/rsd_logic.spice.
 
-* The kit's cell netlists give no junction areas, so a cell node holds about
-* 1 fC, under ngspice's default charge tolerance of 10 fC. The time step then
-* ignores the cells and spans the whole clk_dig edge, and a flop captures its
+* The kit's cell netlists give no junction areas, so each cell transistor
+* holds about 1 fC, under ngspice's default charge tolerance of 10 fC. The
+* time step can then span a whole clk_dig edge, and a flop captures its
 * neighbour's new output. The tolerance is set below the cells' charge, for
 * the whole deck, to avoid that (failure note 27).
 .options chgtol=1e-16
