@@ -324,10 +324,15 @@ def flash_figures(columns, vdd):
     if high <= 0:
         raise DataError("fl_bst never rises")
     openings = crossings(times, columns["fl_bst"], high / 2, rising=False)
+    if not openings:
+        raise DataError("the track switches never open")
     decisions = []
     for decided in crossings(times, columns["cmp"], vdd / 2, rising=True):
         if decided + DECISION_DELAY > times[-1]:
             break
+        # The clocks start one edge ahead of the boosted lines after enable.
+        if decided < openings[0]:
+            continue
         opened = [t for t in openings if decided - TRACK_WINDOW <= t < decided]
         if not opened:
             raise DataError("the track switches do not open before the comparator clock at %.4g s" % decided)

@@ -261,9 +261,26 @@ with the logic's inputs saved showed every stage-1 and stage-2 bit clean at each
 of ``clk_dig`` (no bit within 2 ns of changing, none between 0.3 and 1.5 V), a
 ``clk_dig`` edge of 0.7 ns and a high time of 5 ns, while the registered code was
 wrong at 3 of 24 edges (8 read as 59, 16 as 28). The same gate netlist alone, with
-clean inputs and a 0.5 ns clock edge, gives every one of 121 codes right. The cause is
-not found. The ramp and wake decks stay on the d_cosim logic, and the failure stands in
-``signoff/pending`` until the logic is signed off as gates with its own flow.
+clean inputs and a 0.5 ns clock edge, gives every one of 121 codes right.
+
+The cause was the time step, not the circuit. The kit's cell netlists give no junction
+areas, so each cell transistor holds about 1 fC (an estimate from gate area), under
+ngspice's default charge tolerance of 10 fC, and the step control did not see the cells.
+In a 2.6 us copy of the ramp deck at tt with the flops' nets saved (started Wed Dec 23
+21:26:11 UTC 2026), each step holding a ``clk_dig`` rise was 0.35 to 0.56 ns long.
+Within one such step ``clk_dig`` rose to 0.8 V, ``stage1_count_0`` switched and the xor
+ahead of the ``code2`` flop settled, so that flop took the new value. The same happened
+ahead of ``code_ch`` and ``valid``, and 7 of 29 edges differed from the RTL fed with the
+same inputs. The 0.7 ns ``clk_dig`` edge was only the line between two such points. The
+co-simulated logic was never affected, because its bridges cut the step to about 30 ps
+at each edge. ``adc_top_gates.sp`` now sets ``chgtol=1e-16``, and the same copy (started
+22:24:38) gives the RTL's output at all 29 edges and the d_cosim run's codes at all 18
+ramp samples it reaches, and a copy at ff_hot (started 23:12:09) agrees at all 29 edges.
+A hold check of the mapped netlist in OpenSTA, with an ideal clock and a 0.7 ns clock
+transition, leaves at least 0.15 ns at the fast, typical and slow Liberty corners. The
+power run now takes about 21 minutes at tt (1.31 mW in a copy of its deck), so its
+time-out is 45 minutes. The ramp and wake decks stay on the co-simulated logic, which
+runs the first 1.5 us of the ramp in 424 s of CPU against 653 s with the kit cells.
 
 28. Gap between holds too short for the OTA input reset
 =======================================================

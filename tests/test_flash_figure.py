@@ -96,3 +96,10 @@ def test_track_switch_that_never_opens_fails():
     columns["fl_bst"] = [2.9] * len(columns["time"])
     with pytest.raises(figures.DataError):
         figures.flash_figures(columns, VDD)
+
+
+def test_decisions_before_the_first_track_opening_are_skipped():
+    columns = flash_record(NONE)
+    late = [t >= 2 * HALF for t in columns["time"]]
+    columns["fl_bst"] = [v if keep else 2.9 for v, keep in zip(columns["fl_bst"], late)]
+    assert figures.flash_figures(columns, VDD)["threshold_error_mv"] == pytest.approx(0.0, abs=0.51)
