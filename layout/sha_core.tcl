@@ -425,7 +425,7 @@ stack switch 2.0 \
     {{ha_bst hb_bst} {pa_bp_bst pb_bp_bst} ps_bst}
 stack reset 6.0 \
     {vss vdd inp inn bus_n vsum gap gap_b gap_x} \
-    {gap gap_b ha hb ps_bst}
+    {gap gap_b ha hb ps_bst gap_bst}
 stack input 4.0 \
     [list vss vdd vinp vinn {plate_ap plate_bp} {plate_an plate_bn} \
          {ap_bb an_bb bp_bb bn_bb} {ap_bt an_bt bp_bt bn_bt} {ap_bx an_bx bp_bx bn_bx} \
@@ -439,6 +439,9 @@ stack hold 4.0 \
 stack phase 0.84 \
     {vss vdd {pa_n pb_n} {pa_nd pb_nd} {ha_n hb_n} {ha_nd hb_nd} {dm_pa dm_ha dm_pb dm_hb}} \
     {{pa pb} {ha hb} {pa_n pb_n} {ha_n hb_n} {dm_pa dm_ha dm_pb dm_hb}}
+stack gapboost 4.0 \
+    {vss vdd vsum gap_bst gb_on gb_n1 gb_bot gb_pg gb_dn gb_n6 gb_n7 gb_top} \
+    {gap_b gb_on gb_n1 gb_dn gb_pg vdd gap_bst}
 
 # ---------------------------------------------------------------- channel halves
 # Drawn once for channel A (left) and once mirrored for channel B (right)
@@ -476,8 +479,8 @@ proc half {} {
     spine [net pa_nd]    -64.2 {} {input dn phase up}
     spine [net pa_n]     -65.0 {} {input dn phase up phase dn}
     spine [net pa]       -65.8 {} {input dn phase dn}
-    spine vdd            -66.6 {} {reset up input up input dn hold up hold dn phase up}
-    spine vss            -67.4 $::ring_bottom {switch up reset up input up hold up phase up}
+    spine vdd            -66.6 {} {reset up input up input dn hold up hold dn phase up gapboost up gapboost dn}
+    spine vss            -67.4 $::ring_bottom {switch up reset up input up hold up phase up gapboost up}
 }
 
 # m3 spine from ytop (the array end, already joined there) down through rows
@@ -505,11 +508,11 @@ set mirror 1
 # reaching them with equal length from both channels
 mos switch n -0.585 1.5 0.15 2 bus_p ps_bst vsum
 link bus_n  0.0 {switch up reset up}
-link vsum  -1.6 {switch up reset up}
+link vsum  -1.6 {switch up reset up gapboost up}
 link ps_bst 1.6 {switch dn reset dn}
 
 # OTA input reset, NOR(ha, hb) and its inverter
-mos reset n -14.0  6.0 0.15 4 inp gap   inn
+mos reset n -14.0  6.0 0.15 4 inp gap_bst inn
 tap reset p -11.3 vss
 mos reset n -10.3  2.0 0.15 1 gap   ha  vss
 mos reset n  -9.0  2.0 0.15 1 gap   hb  vss
@@ -524,7 +527,53 @@ mos reset p   9.7  6.0 0.15 4 inp   gap_b inn
 set y0 [dict get $rows reset y0]
 rect nwell 3.0 [expr {$y0-0.6}] 12.15 [expr {$y0+6.4}]
 link gap   -5.0 {reset up reset dn}
-link gap_b -4.2 {reset up reset dn}
+link gap_b -4.2 {reset up reset dn gapboost dn}
+
+# Reset gate booster, the clkgen_booster circuit. Its pfets M6, M8, M10 and
+# M13 sit in a well of their own on the boost capacitor's top plate, and the
+# capacitor lies below the row.
+tap gapboost n -20.0 vdd
+mos gapboost p -19.0 1.68 0.25 1 gb_on   gap_b   vdd
+mos gapboost p -17.7 0.84 0.25 1 gb_n1   gb_on   vdd
+set y0 [dict get $rows gapboost y0]
+rect nwell -20.4 [expr {$y0-0.6}] -16.47 [expr {$y0+2.08}]
+tap gapboost p -15.7 vss
+mos gapboost n -14.3 0.84 0.15 1 gb_on   gap_b   vss
+mos gapboost n -13.0 0.42 2.0  1 gb_n1   gb_on   vss
+mos gapboost n  -9.9 2.0  0.15 1 gb_bot  gb_n1   vss
+mos gapboost n  -8.6 1.0  0.15 1 gb_pg   gb_on   gb_bot
+mos gapboost n  -7.3 0.42 0.15 1 gb_pg   gb_dn   gb_bot
+mos gapboost n  -6.0 0.84 0.15 1 gb_dn   vdd     gb_n6
+mos gapboost n  -4.7 0.84 0.15 1 gb_n6   gap_b   vss
+mos gapboost n  -3.4 2.0  0.15 2 gap_bst vdd     gb_n7
+mos gapboost n  -1.7 2.0  0.15 2 gb_n7   gap_b   vss
+mos gapboost n   0.0 4.0  0.15 1 vsum    gap_bst gb_bot
+tap gapboost p   1.3 vss
+tap gapboost n   3.0 gb_top
+mos gapboost p   4.2 2.0  0.25 1 gb_top  gb_dn   vdd
+mos gapboost p   5.5 0.42 0.25 1 gb_pg   gb_dn   gb_top
+mos gapboost p   6.8 0.42 0.25 1 gb_dn   gb_pg   gb_top
+mos gapboost p   8.1 2.0  0.25 2 gap_bst gb_pg   gb_top
+rect nwell 2.6 [expr {$y0-0.6}] 9.87 [expr {$y0+2.4}]
+link gb_on  -16.3 {gapboost up gapboost dn}
+link gb_n1  -11.7 {gapboost up gapboost dn}
+link gb_dn    2.2 {gapboost up gapboost dn}
+link gb_pg   10.4 {gapboost up gapboost dn}
+link gap_bst -3.4 {reset dn gapboost up gapboost dn}
+
+# boost capacitor, bottom plate on m3 and top plate on m4 up to their tracks
+set cap_top [expr {[row_bottom gapboost] - 1.8}]
+mim -12.0 [expr {$cap_top - 24.0}] 24.0 24.0
+set ybot [track_y gapboost up gb_bot]
+rect metal3 -8.2 [expr {$cap_top+0.2}] -7.8 $ybot
+via2 -8.0 $ybot
+reach gapboost up gb_bot -8.0
+set ytop [track_y gapboost up gb_top]
+rect metal4 5.8 [expr {$cap_top-0.5}] 6.2 [expr {$ytop+0.2}]
+via3 6.0 $ytop
+via2 6.0 $ytop
+rect metal3 5.7 [expr {$ytop-0.2}] 6.3 [expr {$ytop+0.25}]
+reach gapboost up gb_top 6.0
 
 draw_tracks
 

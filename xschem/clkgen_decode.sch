@@ -10,13 +10,13 @@ S {}
 E {}
 T {clkgen_decode} 40 -640 0 0 0.4 0.4 {}
 T {Each output is low, and its phase on, from the arrival of tap 5 until its own tap falls after
-the next clock edge. off4 sees tap 5 through the hold start delay, so the hold of one channel starts
-well after the other's has ended. Tap 5 sits at the output end of every stack. All pfets are L=0.25
-for power-down leakage.} 40 -600 0 0 0.2 0.2 {}
+the next clock edge. hold sees tap 5 through the hold start delay, so the hold of one channel starts
+well after the other's has ended, and off4 starts the boosted hold two gates later still.
+Tap 5 sits at the output end of every stack. All pfets are L=0.25 for power-down leakage.} 40 -600 0 0 0.2 0.2 {}
 T {off0, sum and shared switch} 80 -200 0 0 0.2 0.2 {}
 T {off2, bottom plate} 380 -200 0 0 0.2 0.2 {}
 T {off3, input switch and amplify} 680 -200 0 0 0.2 0.2 {}
-T {off4, hold} 1000 -200 0 0 0.2 0.2 {}
+T {hold_off, plain hold} 1000 -200 0 0 0.2 0.2 {}
 T {W=2, each output drives
 the line pull-downs of a booster} 1220 -40 0 0 0.2 0.2 {}
 N 120 -130 1140 -130 {}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 840 0 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 820 80 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 80 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {ipin.sym} 940 80 0 0 {name=p8 lab=tap4}
-C {opin.sym} 1200 -50 0 0 {name=p9 lab=off4}
+C {lab_pin.sym} 1200 -50 0 1 {name=l39 sig_type=std_logic lab=hold_off}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M15 L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -100 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -100 0 0 {name=M16 L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 220 350 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 450 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {opin.sym} 300 400 0 0 {name=p10 lab=sample}
-C {lab_pin.sym} 440 400 0 0 {name=l27 sig_type=std_logic lab=off4}
+C {lab_pin.sym} 440 400 0 0 {name=l27 sig_type=std_logic lab=hold_off}
 C {sky130_fd_pr/pfet_01v8.sym} 500 350 0 0 {name=M20 L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 350 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 500 450 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,6 +149,7 @@ N 900 -370 900 -270 {}
 N 940 -340 940 -300 {}
 N 940 -320 980 -320 {}
 N 980 -320 980 -100 {}
+C {lab_wire.sym} 980 -320 0 0 {name=l40 sig_type=std_logic lab=hold_start}
 C {lab_pin.sym} 740 -320 0 0 {name=l30 sig_type=std_logic lab=tap5}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -370 0 0 {name=M22 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -400 0 0 {name=l31 sig_type=std_logic lab=vdd}
@@ -162,3 +163,52 @@ C {lab_pin.sym} 940 -370 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -270 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -240 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 -270 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {boosted hold start delay, so the sum-side hold switches close only after the
+OTA input reset in sha_core has turned off. The L=2.5 nfet slows the rising edge only.} 1300 -480 0 0 0.2 0.2 {}
+T {off4, boosted hold} 1580 -200 0 0 0.2 0.2 {}
+N 1300 -320 1340 -320 {}
+N 1340 -370 1340 -270 {}
+N 1380 -340 1380 -300 {}
+N 1380 -320 1460 -320 {}
+N 1460 -370 1460 -270 {}
+N 1500 -340 1500 -300 {}
+N 1500 -320 1560 -320 {}
+C {lab_pin.sym} 1300 -320 0 0 {name=l41 sig_type=std_logic lab=hold_start}
+C {lab_pin.sym} 1560 -320 0 1 {name=l42 sig_type=std_logic lab=boost_start}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -370 0 0 {name=M25 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -400 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 -370 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -270 0 0 {name=M26 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -240 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 -270 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -370 0 0 {name=M27 L=0.25 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 -400 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 -370 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -270 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 -240 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 -270 0 1 {name=l50 sig_type=std_logic lab=vss}
+N 1620 -130 1740 -130 {}
+N 1620 -70 1620 -50 {}
+N 1620 -50 1740 -50 {}
+N 1740 -70 1740 -30 {}
+N 1740 30 1740 50 {}
+N 1580 -100 1580 0 {}
+N 1580 0 1700 0 {}
+N 1700 -100 1670 -100 {}
+N 1670 -100 1670 80 {}
+N 1640 80 1670 80 {}
+N 1670 80 1700 80 {}
+N 1740 -50 1800 -50 {}
+C {lab_pin.sym} 1620 -130 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -100 0 0 {name=l52 sig_type=std_logic lab=boost_start}
+C {lab_pin.sym} 1640 80 0 0 {name=l53 sig_type=std_logic lab=tap4}
+C {lab_pin.sym} 1740 110 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {opin.sym} 1800 -50 0 0 {name=p9 lab=off4}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M29 L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -100 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -100 0 0 {name=M30 L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 -100 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M31 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 0 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 80 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 80 0 1 {name=l58 sig_type=std_logic lab=vss}

@@ -10,11 +10,13 @@ S {}
 E {}
 T {sha_centre} 40 -320 0 0 0.4 0.4 {}
 T {Both channels sample through the one switch pair on the centre line, so their sampling
-instants share the edge of ps_bst. The reset gate shorts the OTA inputs in the gap between holds.} 40 -270 0 0 0.2 0.2 {}
+instants share the edge of ps_bst. The reset gate shorts the OTA inputs in the gap between holds.
+Its nfet half has a boosted gate, and the pfet half on gap_b helps at the fast corners.} 40 -270 0 0 0.2 0.2 {}
 T {shared full-rate switch,
 sets every sampling instant} 300 110 0 0 0.15 0.15 {}
-T {OTA input reset between holds,
-settles 40 mV in 0.3 ns} 460 140 0 0 0.15 0.15 {}
+T {OTA input reset between holds, gate
+boosted to about vsum + vdd, so it
+conducts at a 0.9 V common mode} 460 140 0 0 0.15 0.15 {}
 T {pfet half of the gate} 780 50 0 0 0.15 0.15 {}
 N 40 -100 220 -100 {}
 N 220 -100 220 0 {}
@@ -47,7 +49,7 @@ C {iopin.sym} 40 -60 0 1 {name=p3 lab=bus_p}
 C {iopin.sym} 400 -60 0 0 {name=p4 lab=bus_n}
 C {ipin.sym} 40 -100 0 0 {name=p5 lab=ps_bst}
 C {iopin.sym} 220 100 0 1 {name=p6 lab=vsum}
-C {ipin.sym} 460 0 0 0 {name=p7 lab=gap}
+C {ipin.sym} 460 0 0 0 {name=p7 lab=gap_bst}
 C {ipin.sym} 820 0 0 1 {name=p8 lab=gap_b}
 C {iopin.sym} 640 -100 0 0 {name=p9 lab=inp}
 C {iopin.sym} 640 100 0 0 {name=p10 lab=inn}

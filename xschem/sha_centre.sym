@@ -31,7 +31,7 @@ B 5 -102.5 -62.5 -97.5 -57.5 {name=bus_p dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=bus_n dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=ps_bst dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vsum dir=inout}
-B 5 -102.5 37.5 -97.5 42.5 {name=gap dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=gap_bst dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=gap_b dir=in}
 B 5 97.5 -22.5 102.5 -17.5 {name=inp dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=inn dir=inout}
@@ -41,7 +41,7 @@ T {bus_p} -75 -67 0 0 0.15 0.15 {}
 T {bus_n} -75 -47 0 0 0.15 0.15 {}
 T {ps_bst} -75 -27 0 0 0.15 0.15 {}
 T {vsum} -75 -7 0 0 0.15 0.15 {}
-T {gap} -75 33 0 0 0.15 0.15 {}
+T {gap_bst} -75 33 0 0 0.15 0.15 {}
 T {gap_b} -75 53 0 0 0.15 0.15 {}
 T {inp} 75 -27 0 1 0.15 0.15 {}
 T {inn} 75 13 0 1 0.15 0.15 {}

@@ -11,8 +11,9 @@ E {}
 T {sha_core} -200 -380 0 0 0.5 0.5 {}
 T {Channel A samples vinp and vinn on its capacitors while pa is high and holds them onto the OTA while ha is high.
 Channel B does the same on pb and hb. Every sampling capacitor reaches vsum through its channel bottom-plate switch
-and the shared switch pair, so both channels sample on the edge of ps_bst. The OTA inputs are shorted between holds.} -200 -320 0 0 0.2 0.2 {}
-T {The gate nodes bg_*, gap and gap_b are probed by the benches, and plate_* and sum_* by the cap_match row,
+and the shared switch pair, so both channels sample on the edge of ps_bst. The OTA inputs are shorted between holds
+through an nfet pair whose gate gap_bst is boosted above vsum while gap is high.} -200 -320 0 0 0.2 0.2 {}
+T {The gate nodes bg_*, gap, gap_b and gap_bst are probed by the benches, and plate_* and sum_* by the cap_match row,
 so these nets keep their names on this level.} -200 -220 0 0 0.2 0.2 {}
 T {ports} -200 -40 0 0 0.25 0.25 {}
 T {phase buffers} 60 -100 0 0 0.25 0.25 {}
@@ -48,7 +49,6 @@ N 700 1540 760 1540 {}
 N 760 1540 760 1510 {}
 N 760 1510 800 1510 {}
 N 1380 540 1440 540 {}
-N 1440 540 1440 440 {}
 N 1440 440 1500 440 {}
 N 1380 580 1460 580 {}
 N 1460 580 1460 460 {}
@@ -214,4 +214,14 @@ C {lab_pin.sym} 1300 620 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 1220 540 0 0 {name=l123 lab=ha}
 C {lab_pin.sym} 1220 580 0 0 {name=l124 lab=hb}
 C {lab_wire.sym} 1440 540 0 0 {name=l125 lab=gap}
+C {lab_wire.sym} 1440 440 0 0 {name=l127 lab=gap_bst}
 C {lab_wire.sym} 1460 580 0 0 {name=l126 lab=gap_b}
+C {clkgen_booster.sym} 1300 760 0 0 {name=xgap_bst}
+C {lab_pin.sym} 1260 700 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 1260 820 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 1220 740 0 0 {name=l130 lab=gap_b}
+C {lab_pin.sym} 1220 780 0 0 {name=l131 lab=vsum}
+C {lab_pin.sym} 1380 740 0 1 {name=l132 lab=gap_bst}
+C {noconn.sym} 1380 780 0 1 {name=l133}
+T {boosts the reset gate while gap_b is low,
+the pulse is only about 2 ns at ss_cold} 1200 860 0 0 0.15 0.15 {}
