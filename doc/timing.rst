@@ -68,7 +68,11 @@ At ss_cold the same events come at +1.18, +2.25, +3.60, +5.24 and +6.35 ns, and 
 phases rise at +7.1 to +7.7 ns. The gap between the end of one hold and the start of the
 other is 1.98 ns at tt and 1.96 ns at ss_cold (``hb`` falling to ``ha`` rising, the
 shorter swap), because a delay in each phase decode holds back the start of the incoming
-hold, so the OTA input reset has time to conduct. The late
+hold, so the OTA input reset has time to conduct. The boosted hold lines ``ha_bst`` and
+``hb_bst`` start two gates later still, 1.13 ns after the plain line at ss_cold and 0.70 ns
+at ff_hot (``clkgen`` bench at 50 % duty, started at 22:36 UTC on Wed Dec 23 2026), so the
+summing-side hold switches close only after the boosted reset has turned off. Both lines
+of a hold end together. The late
 events (latch close, clk_dig, comparator reset) stay 67.4 ns or more ahead of the next
 edge at every corner and at 49 % and 51 % duty, so the order holds everywhere. The margin
 is the smallest ``clkgen_margin`` of the CI run on a clean clone of commit 90089bb

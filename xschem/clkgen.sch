@@ -202,7 +202,7 @@ C {lab_pin.sym} 1780 940 0 1 {name=l91 sig_type=std_logic lab=hb_bst}
 C {noconn.sym} 1780 980 0 1 {name=l92}
 C {lab_pin.sym} 1660 900 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 1020 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {starts 0.6 to 0.8 ns after hb, ends with it} 1900 930 0 0 0.2 0.2 {}
+T {starts 0.7 to 1.1 ns after hb, ends with it} 1900 930 0 0 0.2 0.2 {}
 C {clkgen_booster.sym} 1700 1120 0 0 {name=xboost_ha}
 C {lab_pin.sym} 1620 1100 0 0 {name=l95 sig_type=std_logic lab=b_off4}
 C {lab_pin.sym} 1620 1140 0 0 {name=l96 sig_type=std_logic lab=vsum}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1780 1100 0 1 {name=l97 sig_type=std_logic lab=ha_bst}
 C {noconn.sym} 1780 1140 0 1 {name=l98}
 C {lab_pin.sym} 1660 1060 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 1180 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {starts 0.6 to 0.8 ns after ha, ends with it} 1900 1090 0 0 0.2 0.2 {}
+T {starts 0.7 to 1.1 ns after ha, ends with it} 1900 1090 0 0 0.2 0.2 {}
 T {latch windows and strobes} 1100 820 0 0 0.25 0.25 {}
 C {clkgen_window.sym} 1200 900 0 0 {name=xwindow_1}
 C {lab_pin.sym} 1120 880 0 0 {name=l101 sig_type=std_logic lab=b_tap0}
