@@ -564,3 +564,46 @@ at the clock edge by 50 to 100 mV, more where the gate was higher, and the drain
 took the difference before the pairs drew. Without them the same copy decided every
 one of those inputs right. The kick that they were there to cancel no longer leaves
 the comparator, so D1 to D4 are taken out.
+
+36. OTA input reset that does not conduct at a 0.9 V common mode
+================================================================
+
+A copy of the ``gain`` deck at ss_cold with inner nets saved (started 21:33 UTC on Wed
+Dec 23 2026) showed the cause of the 4.11 % ``sha_memory`` there. At the end of each
+hold the OTA has not yet recovered from the flash kick, and its inputs are left 14 to
+15 mV apart with the sign of the held sample. During the gap the W = 24 um reset pair,
+with its gate at 1.62 V, only brought this down to 12.5 mV, and the incoming hold shared
+the rest with its sampling capacitors through the input pair's gate capacitance. The
+bottom plates and ``vsum`` were the same at both measured edges, so ``vsum`` and
+``ps_bst`` were not the cause. With the reset nfet's gate driven to 2.5 V during the gap
+in a copy, the memory fell to -0.024 %. A ``clkgen_booster`` in ``sha_core``
+(``xgap_bst``, from ``gap_b``) now drives the nfet half of the reset, and the S&H core
+layout gains a row for the booster and its 24 by 24 um capacitor below the phase
+buffers, with the capacitor array unchanged.
+
+37. Boosted reset still on when the incoming hold connects its summing plates
+=============================================================================
+
+With note 36 alone, ``gain`` at ff_hot (started 22:04:40) gave ``sha_memory`` -1.26 %
+against -0.46 % before. ``gap_bst`` fell below 1.6 V only 0.36 ns after ``hb_bst`` rose,
+so the incoming channel's summing plates were shorted together while its sampled plates
+still floated. The phase decode of ``clkgen`` now starts ``ha_bst`` and ``hb_bst`` two
+gates after ``ha`` and ``hb``, the first gate with an L = 2.5 um nfet, 1.13 ns later at
+ss_cold and 0.70 ns later at ff_hot, and both lines of a hold still end together. An
+L = 1 um gate still overlapped by 0.1 to 0.2 ns at ss_cold. ``signoff sim ... gain
+--corner C --samples 0`` (started 22:29 and 22:32) then gave ``sha_memory`` 0.115 % at
+tt, 0.034 % at ss_cold, 0.071 % at ss_hot and 0.121 % at ff_hot, and 30 samples at
+ss_cold (started 22:52:03) gave ``gain_mismatch`` -0.475 % to +0.240 %. ``clkgen`` at
+ss_cold and ff_hot kept its margin and order, and ``signoff/sha_core.toml`` ended
+SIGNOFF PASS on the new drawing (started 23:36:36). ``make ron`` still reads the reset
+nfet at ``gap``, so ``doc/ron.rst`` predates this change.
+
+38. A shorter gain deck biases the memory figure
+================================================
+
+With the first sample at edge 4 instead of 8 (started 22:43:25), ff_hot gave
+``sha_memory`` 0.367 % against 0.121 %, because the S&H output common mode reaches
+0.90 V only about nine edges after enable, in the old design as well. A 10 ns print
+step and four saved vectors did not shorten the run (141 s against 140 s at tt), since
+the switching at each edge sets the time step, and ``method=gear`` ran slower. The deck
+keeps its edge-8 start and its run time of about 140 s.
