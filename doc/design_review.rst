@@ -384,20 +384,27 @@ each of its findings (C1 to C9), the fix taken and what covers it now.
      - ``valid`` rose a fixed three cycles after reset release while both common modes
        still settled, and the wake bench enabled at one phase of the clock only.
      - serious
-     - See the wake-up entries of section 6.
-     - ``wake`` and ``wake_code_error``.
+     - Not fixed yet. Both common modes reach 2 mV of their final levels only 10 to 13
+       ``clk_dig`` rises after reset release, 1.09 to 1.37 us after ``en``, so no count
+       can wait for them within 1000 ns, and the loops need a faster start (failure
+       note 30).
+     - ``wake``, ``wake_code_error``, ``burst-second-wake`` and ``wake-enable-phase`` in
+       ``signoff/pending``.
    * - C4
      - ``gain_mismatch`` was judged at tt alone, and ss_cold gives 3.99 %.
      - serious
-     - The lock now runs the 30 samples at every corner. See section 6 for the S&H
-       memory at ss_cold and the shorter ``gain`` deck.
+     - The lock now runs the 30 samples at every corner. A booster drives the S&H OTA
+       input reset, and the boosted holds start after it (failure notes 36 and 37). The
+       ``gain`` deck could not be shortened without biasing its memory figure (failure
+       note 38).
      - ``gain_mismatch`` and ``sha_memory`` at every corner.
    * - C5
      - The kit-cell logic gave wrong codes inside the converter with no known cause.
      - moderate
-     - See section 6.
-     - ``logic-gates`` in ``signoff/pending`` until the flow's netlist runs in the
-       converter.
+     - Found: ngspice's charge tolerance hid the kit cells from the step control. The
+       gate-level top sets ``chgtol=1e-16``, and the gate netlist then gives the RTL's
+       output at every edge inside the converter (failure note 27).
+     - ``power`` and ``pdown``, which run the gate netlist.
    * - C6
      - The MDAC OTA's common-mode loop has 23.2 degrees at ff, -40 C, 1.98 V and high
        passives.
@@ -407,8 +414,9 @@ each of its findings (C1 to C9), the fix taken and what covers it now.
    * - C7
      - The clean-clone CI run took 46 minutes, and the lock adds 90 ``gain`` runs.
      - moderate
-     - The ``gain`` deck is shortened (section 6). The run time of the whole CI is in
-       the README.
+     - Not met. The ``gain`` deck keeps its run time (failure note 38), and the lock's
+       120 mismatch runs, the ``flash`` bench and the slower gate-level ``power`` run add
+       to the total. The run time of the whole CI is in the README.
      - The README's run-time table.
    * - C8
      - A merge left a conflict marker in the failure notes, and a section title of this
@@ -424,3 +432,57 @@ each of its findings (C1 to C9), the fix taken and what covers it now.
        code beside its ideal code and error, and exits 0 whenever the simulation left
        its data. Judging the rows is ``make test``'s.
      - ``make`` in a fresh clone.
+
+6. Review of the flash track switches
+=====================================
+
+The track switches and gate capacitors of the comparator, the ``fl_bst`` booster and the
+removal of the clock neutralisers were given to one reviewer who had no part in them.
+The reviewer ran copies of the ``clkgen`` bench with probe switches on the real
+``fl_bst`` at ss_cold and ff_hot, ``settle`` at ss_hot and ff_hot and ``gain`` at ss_cold
+on the schematic S&H, and a copy with fourteen switches on the 1 kOhm and 1 pF stand-in
+of failure note 35 at ss_cold and ff_hot. ``flash``, ``ramp``, ``wake``, ``pdown`` and
+``cmp_offset`` were not run in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - At ff_hot the signal gates of the outer comparators sit 8 mV below the reference
+       gates at the decision, which moves comparator 1 to -12.4 mV, within the 15 mV
+       row but close to it. 1.65 mV of the 8 mV is shown: while the fourteen signal
+       switches open, their own charge pulls the S&H output down by 9 mV, against
+       1.2 mV on a tap. The rest is not found.
+     - moderate
+     - Not fixed yet. A shared switch that freezes all four gates of a comparator before
+       ``fl_bst`` falls would put that charge on the four gates alike.
+     - ``flash_threshold`` and ``flash_common_mode``, the latter in
+       ``signoff/pending``.
+   * - 29
+     - The size note of the track switch claimed about 1 mV of charge injection, while
+       the held gate moves 5.5 to 7.3 mV at ss_cold and 10.3 to 11.2 mV at ff_hot, alike
+       on all four gates.
+     - minor
+     - Note corrected.
+     - None needed.
+   * - 30
+     - Failure note 35 said ``fl_bst`` has the timing of ``ps_bst``. Under its load it
+       is 0.34 V lower at ss_cold, falls 0.26 ns later and rises through half its level
+       1.9 ns later, which still settles a gate within 0.03 mV by +21 ns, and it still
+       falls 0.41 to 0.65 ns before the comparator clock rises.
+     - minor
+     - Note corrected.
+     - ``clkgen``, which orders the track opening before the comparator clock.
+   * - 31
+     - The ``clkgen`` bench does not check ``fl_bst`` at rest in power-down. The review
+       copy reads 4.7 nV at ss_cold and 18 nV at ff_hot.
+     - minor
+     - Not added yet.
+     - ``clkgen-fl-bst-rest`` in ``signoff/pending``.
+

@@ -342,6 +342,25 @@ yet: ``valid`` four clock edges later would cover every case seen, at a wake-up 
 about 905 ns, and a faster CMFB start or a ``cmref`` held at its level in power-down
 would remove the cause. The burst rows stand in ``signoff/pending``.
 
+Copies of the wake deck with both common modes saved, at code 20, the four corners and
+two enable phases (``en_at`` 400.3 and 480.3 ns, started from 21:31 UTC on Wed Dec 23
+2026), show the size of it. ``en`` is registered on falling clock edges only, so ``en``
+just after a falling edge waits 176 ns for ``run`` and wakes 102 ns later than the wake
+bench's own phase. At the fourth ``clk_dig`` rise after reset release, where ``valid``
+rises, the S&H common mode is up to 85 mV and the MDAC common mode up to 156 mV from
+its final level (ff_hot), and both roughly halve every period. The first clocked edge
+steps the MDAC output common mode by 0.3 to 0.6 V, and ``cmref`` of the S&H OTA is
+still about 45 mV high there and settles with a time constant of about 100 ns. Both come
+within 2 mV of their final levels only at the 10th to 13th rise, 1.09 to 1.37 us after
+``en``, so no count of ``clk_dig`` rises can wait for them and keep the wake-up within
+1000 ns. A count of seven rises, the latest that keeps the late phase within 1000 ns
+(912 to 918 ns, eight give 1003 to 1009 ns), gave every mid-range code within 1 LSB in
+those copies and the burst at tt within 1 LSB (``burst_wake`` 902.77 ns, started 23:22).
+It was run with the flash of failure note 33, not with that of note 35, and is not in
+this release. The common-mode loops need a faster start, with the MDAC banks and
+``cmref`` settled before the holds are released, and ``valid`` and the burst rows stay
+in ``signoff/pending``.
+
 31. Loop benches read the phase margin without folding it
 =========================================================
 
@@ -550,9 +569,12 @@ a track switch (nfet, W = 1 um) and holds a 5 by 5 um cap_mim_m3_1 (new leaf
 ``comparator_track``). The switches open on ``fl_bst`` falling, before the comparator
 clock rises, so the charge that the decision draws comes from the gate capacitors and
 never reaches the S&H output, the MDAC output or the ladder. At the threshold both pairs
-see the same gate voltages, so both take the same kick. ``fl_bst`` has the timing of
-``ps_bst`` and comes from a booster of its own in ``clkgen``, so that the 84 switch
-gates never slow the sampling instant. The same 1 kOhm and 1 pF copy gave comparator 1
+see the same gate voltages, so both take the same kick. ``fl_bst`` comes from a second
+booster in ``clkgen`` with the inputs of the ``ps_bst`` booster, so that the 84 switch
+gates never slow the sampling instant. Under their load it is lower and slower than
+``ps_bst`` (vsum + 1.14 V against vsum + 1.48 V at ss_cold, falling at +1.47 against
++1.21 ns and rising through half its level at +9.7 against +7.8 ns), which still
+settles a gate within 0.03 mV of a 0.5 V step by +21 ns. The same 1 kOhm and 1 pF copy gave comparator 1
 within 3.3 mV at tt and 5.0 mV at ss_cold, and ``signoff sim ... cmp_offset`` gave the
 results below.
 

@@ -12,8 +12,8 @@ T {comparator_track} 80 -300 0 0 0.4 0.4 {}
 T {vin reaches the comparator gate while trk is high. trk falls before the comparator clock rises,
 so the charge that the input device draws at the decision comes from the gate capacitor alone.} 80 -250 0 0 0.2 0.2 {}
 T {track switch, 1 um: settles the gate
-within a few ns at ss_cold, and its
-charge injection stays near 1 mV} 280 -80 0 0 0.15 0.15 {}
+within a few ns at ss_cold; its charge
+moves all four gates alike, 6 to 11 mV} 280 -80 0 0 0.15 0.15 {}
 T {about 54 fF, near twice the gate
 of the input device, so the gate
 keeps most of its drive at the decision} 400 90 0 0 0.15 0.15 {}
