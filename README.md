@@ -10,11 +10,12 @@ RSD correction is synthesisable SystemVerilog.
 
 This release is the whole converter in transistors. Every analog block is a hand-drawn
 xschem schematic, and the S&H core is drawn in Magic and simulated from its extracted
-netlist wherever a row names it. The last CI run, on a clean clone, ended SIGNOFF OPEN:
-every row that it missed is listed in `signoff/pending`. The ramp misses by 2 to 3 LSB
-near both ends of the range, because the stage-1 flash kicks the S&H output at the very
-moment it decides (failure note 33), and at ss_cold the S&H also carries about 4 % of
-the other channel's previous sample into each hold (section 3).
+netlist wherever a row names it. Each comparator input now reaches its gate through a
+track switch that opens before the comparator clock, so the kick of fourteen comparators
+no longer moves the S&H output at the stage-1 decision (failure note 35), and a boosted
+OTA input reset removes the S&H memory at ss_cold (failure notes 36 and 37). The last CI
+run and its figures are in section 3. Every row that it missed is listed in
+`signoff/pending`.
 
 ## 1. Block diagram
 
@@ -23,7 +24,7 @@ the other channel's previous sample into each hold (section 3).
                                               |                                                 |
                                               +--> [MDAC: 2 x mdac_bank + mdac_ota] --resp/resn--> [stage-2 flash, 7] --s1..s7--+
  vrefp/vrefn --> [ladder, 32 x res_high_po] --> taps t1..t31, vrp/vrn to the DAC
- clk, en ------> [clkgen] --> phases, boosted phases, comparator clock, clk_dig, ch, run
+ clk, en ------> [clkgen] --> phases, boosted phases, flash track phase fl_bst, comparator clock, clk_dig, ch, run
  en -----------> [bias] --> OTA bias currents, vsum, rdy
  vcm ----------> OTA output clamps while each CMFB is held
 ```
@@ -45,43 +46,49 @@ The top cell `adc_top` (`spice/adc_top.sp`) has the following ports.
 ## 3. Results
 
 All figures below come from the whole `signoff run signoff/rigpipe6.toml` that `.ci/run`
-made on a clean clone of commit 6b6d915, with an empty HOME, started on Wed Dec 23
-17:31:49 UTC 2026 and ended at about 18:24 (`ci time: 3129 s`). Each figure is copied from
-that run's `build/signoff/rigpipe6/spec/values.csv` or, for the wake time, from its wake
-runs' `post.log`. `sha_core` was simulated from its extracted layout in every bench that
-holds it, and every other block from its schematic. The run ended SIGNOFF OPEN. The worst
-corner is given unless the row names one.
+made on a clean clone of commit 24186ef, with an empty HOME, started on Wed Dec 23
+23:40:11 UTC 2026 and ended at 01:04:43 (84.5 minutes). Each figure is copied from that
+run's `build/signoff/rigpipe6/spec/values.csv`, and the wake times from its wake runs'
+`post.log`. `sha_core` was simulated from its extracted layout in every bench that holds
+it, and every other block from its schematic. That run ended SIGNOFF FAIL for one reason
+only: the pending list still held the `ramp` row, which the run met at every corner.
+The row was then taken off the list, and nothing else that the run simulates has
+changed since. The worst corner is given unless the row names one.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `ramp_tt`: 64-sample ramp, worst code error at tt | <= 1 LSB | 2 LSB | missed, pending |
-| `ramp`: the same at every corner | <= 1 LSB | 3 LSB (ss_hot), 2 LSB at the other corners | missed, pending |
-| `settle`: S&H error at +91 ns | <= 4 mV | 0.26 mV (ss_hot) | met |
-| `gain_mismatch`: mean +- 3 sigma, 30 samples at tt | +-1.0 % | -0.57 % | met |
-| `wake`: enable to first good code, codes 1 and 55 | <= 1000 ns | 542.7 to 544.0 ns at three points, no figure at five (a valid code 3 to 7 LSB off) | missed, pending |
+| `ramp_tt`: 64-sample ramp, worst code error at tt | <= 1 LSB | 0 LSB | met |
+| `ramp`: the same at every corner | <= 1 LSB | 0 LSB at all four corners | met |
+| `settle`: S&H error at +91 ns | <= 4 mV | 0.29 mV (ss_cold) | met |
+| `gain_mismatch`: mean +- 3 sigma, 30 samples at every corner | +-1.0 % | -0.59 % (ss_cold) | met |
+| `wake`: enable to first good code, codes 1 and 55 | <= 1000 ns | 539.6 to 544.1 ns at five points, no figure at tt with code 1 and at ff_hot (a valid code 3 to 7 LSB off) | missed, pending |
 | `pdown`: power-down current at ff_hot | <= 5 uA | 0.22 uA | met |
-| `power`: 11 MS/s at tt | <= 3.0 mW | 1.31 mW | met |
-| `sha_pm`, `sha_cm_pm` | >= 60, >= 45 deg | 77.4 (ss_cold), 83.5 (ff_hot) deg | met |
-| `mdac_pm`, `mdac_cm_pm` | >= 60, >= 45 deg | 85.6 (ss_cold), 80.1 (tt) deg | met |
+| `power`: 11 MS/s at tt | <= 3.0 mW | 1.30 mW | met |
+| `sha_pm`, `sha_cm_pm` | >= 60, >= 45 deg | 81.3 (ss_cold), 82.7 (tt) deg | met |
+| `mdac_pm`, `mdac_cm_pm` | >= 60, >= 45 deg | 87.6 (ss_cold), 78.9 (ff_hot) deg | met |
 | `bias_start` | <= 1000 ns | 136.6 ns (ss_cold) | met |
 | `bias_ramp` | 0.98 to 1.02 | 1.00 | met |
 | `sha_ota_offset` (own), 3 sigma, 30 samples at tt | <= 3 mV | 2.93 mV | met |
 | `mdac_ota_offset` (own), 3 sigma, 30 samples at tt | <= 5 mV | 3.72 mV | met |
-| `comparator_offset` (own), 3 sigma, 30 samples at tt | <= 12 mV | 10.28 mV | met |
-| `clkgen_margin` (own), 49 to 51 % duty | >= 45.45 ns | 67.35 ns (ss_cold, 51 %) | met |
+| `comparator_offset` (own), 3 sigma, 30 samples at tt | <= 12 mV | 7.36 mV | met |
+| `clkgen_margin` (own), 49 to 51 % duty | >= 45.45 ns | 67.31 ns (ss_cold, 51 %) | met |
 | `clkgen_order` (own) | 1 | 1 | met |
 | `wake_code_error` (own) | <= 1 LSB | 7 LSB (ff_hot, code 1) | missed, pending |
-| `sha_memory` (own), share of the other channel's sample | +-0.5 % | 4.11 % (ss_cold) | missed, pending |
-| `cm_error` (own), OTA output common mode minus tap 16 | +-2 mV | 2.93 mV (ss_hot) | missed, pending |
-| `threshold_error` (own), comparator 13 | +-8 mV | 11.23 mV (ss_cold) | missed, pending |
-| `tap_kick` (own) | <= 3 mV | 14.11 mV (ff_hot) | missed, pending |
+| `sha_memory` (own), share of the other channel's sample | +-0.5 % | 0.12 % (ff_hot) | met |
+| `cm_error` (own), OTA output common mode minus tap 16 | +-2 mV | 2.50 mV (ff_hot) | missed, pending |
+| `threshold_error` (own), comparator 13 | +-8 mV | 0.56 mV (ss_hot) | met |
+| `tap_kick` (own) | <= 3 mV | 1.66 mV (ff_hot) | met |
+| `flash_threshold` (own), outer comparators of both flashes in the converter | +-15 mV | -12.29 mV (ff_hot) | met |
+| `flash_common_mode` (own), signal gates minus reference gates at the decision | +-10 mV | -11.67 mV (ff_hot) | missed, pending |
 | model, logic bench, reset test and flow rows | | not built | pending |
 
 Both fault entries of `no_bias_startup` were caught, and `signoff/sha_core.toml` ended
 SIGNOFF PASS in the same run (DRC, LVS, extraction, the `cap_match` row and the planted
-layout fault `dummy_live`). `doc/failures.rst` records every design failure with its
-cause and fix, and `doc/design_review.rst` the reviews of the plan, of the first cut and
-of this release's changes.
+layout fault `dummy_live`). The wake misses come from the common modes of both OTAs,
+which still settle when `valid` rises after a wake-up (failure note 30).
+`doc/failures.rst` records every design failure with its cause and fix, and
+`doc/design_review.rst` the reviews of the plan, of the first cut, of the corners and
+layout work and of the flash track switches.
 
 ## 4. Recorded runs
 
@@ -107,12 +114,16 @@ the following figures.
 | `burst_charge`: charge per burst | <= 3.5 nC | 1.53 nC | 2.33 nC |
 
 The second wake-up gives its first three valid codes 4 LSB off while both CMFBs still
-settle (failure note 30).
+settle (failure note 30). None of the three recorded runs in this section was made
+again on this release, so none of them holds the flash track switches or the boosted
+OTA input reset.
 
 The on-resistance run (started on Wed Dec 23 09:28:02 UTC 2026) finds every switch within
 what its time constant allows at ss_cold except the S&H OTA input reset, whose pair has
 26.4 kOhm at 0.90 V, a time constant of 13.2 ns against a gap of about 2 ns
-(`doc/ron.rst`). That fits the S&H memory at ss_cold. The crossings run finds the MDAC
+(`doc/ron.rst`). That fits the S&H memory at ss_cold, which a booster on the reset's nfet
+has since removed (failure note 36), while `make ron` still reads that nfet's old gate
+line. The crossings run finds the MDAC
 OTA's common-mode loop with 23.2 degrees of phase margin at ff, -40 C, 1.98 V and high
 passives, and the comparator and S&H common-mode rows missed where they are missed at
 the locked corners (`doc/crossings.rst`).
@@ -127,7 +138,7 @@ in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every netlist and the S&H layout, runs the whole converter at typical, then prints each ramp code and its error |
+| `make` | builds every netlist and the S&H layout, runs the whole converter at typical (about 30 minutes of one core, with the elapsed time printed every minute), then prints each ramp code beside its ideal code and its error. It exits 0 whenever the simulation completed, because judging the rows is `make test`'s |
 | `make test` | builds everything, runs the project's own tests, signs off the drawn S&H core (`signoff/sha_core.toml`) and runs the whole `signoff run` |
 | `make layout` | draws the S&H core from `layout/sha_core.tcl` and checks Magic's DRC |
 
@@ -155,30 +166,33 @@ equal length.
 | `flow/` | Yosys script that maps the logic to sky130_fd_sc_hd |
 | `benches/` | ngspice testbenches, their shared sources and the scripts that turn their data into figures |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the figure script, planted faults |
+| `tests/` | tests of the figure script and of the flash figures, planted faults |
 | `tools/` | the gate-netlist converter, the layout picture and the generator of the crossing and on-resistance records |
 | `doc/` | design review table, design notes, clock phases and the recorded runs |
 
 ## 8. Run times
 
-The table gives the time of one run of each bench at ss_hot (the mismatch benches at tt,
-the power benches at their own corner) in the CI run of section 3, from the write times
-of each run's deck and log. ngspice runs on one thread, and eight runs shared the machine.
+The table gives the time of one run of each bench in the CI run of section 3, from the
+write times of each run's deck and log, the slowest of its corners. ngspice runs on one
+thread, and eight runs shared the machine. The whole `.ci/run` took 84.5 minutes, above
+the 60 minutes that CI aims at, mostly because the lock runs the 30 `gain` samples at
+every corner (289 CPU minutes in all) and the `gain` deck could not be shortened without
+biasing its memory figure (failure note 38).
 
 | Bench | Runs in the whole sign-off | Time-out | Time of one run |
 |---|---|---|---|
-| ramp | 4 | 80 min | 1733 s (1884 s at tt, 2184 s at ss_cold) |
-| wake | 8 | 30 min | 683 s |
-| power | 1 (tt) | 20 min | 557 s |
-| clkgen | 12 | default | 202 s |
-| settle | 4 | 20 min | 173 s |
-| gain | 30 (tt) and 4 | 10 min | 156 s |
-| pdown | 1 (ff_hot) | default | 107 s |
-| startup | 4, and 8 more for the planted faults | default | 92 s |
+| ramp | 4 | 80 min | 2126 s (ss_cold) |
+| power | 1 (tt) | 45 min | 1240 s |
+| wake | 8 | 30 min | 630 s |
+| flash | 4 | 40 min | 447 s |
+| settle | 4 | 20 min | 304 s |
+| gain | 120 samples and 4 | 10 min | 236 s |
+| clkgen | 12 | default | 205 s |
+| pdown | 1 (ff_hot) | default | 115 s |
+| startup | 4, and 8 more for the planted faults | default | 54 s |
 | cmp_offset | 30 (tt) and 4 | default | 40 s |
-| sha_loop, mdac_loop | 4, 4 | default | 5 and 3 s |
+| sha_loop, mdac_loop | 4, 4 | default | 8 and 3 s |
 
-Every run took at most half of its time-out, the ramp at ss_cold (36 minutes of 80) and
-the power run (557 s of 20 minutes) coming closest, so bringing the ramp down (R8 of the
-design review) is still open. About half of a ramp or wake run goes to the time steps
-that the co-simulated logic forces (failure note 27 records the try with kit-cell logic).
+Every run took at most half of its time-out, the ramp at ss_cold (35 minutes of 80)
+coming closest. The power bench runs the logic as kit cells, whose charge tolerance
+makes it about twice as slow as before (failure note 27).
