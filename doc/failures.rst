@@ -574,9 +574,8 @@ booster in ``clkgen`` with the inputs of the ``ps_bst`` booster, so that the 84 
 gates never slow the sampling instant. Under their load it is lower and slower than
 ``ps_bst`` (vsum + 1.14 V against vsum + 1.48 V at ss_cold, falling at +1.47 against
 +1.21 ns and rising through half its level at +9.7 against +7.8 ns), which still
-settles a gate within 0.03 mV of a 0.5 V step by +21 ns. The same 1 kOhm and 1 pF copy gave comparator 1
-within 3.3 mV at tt and 5.0 mV at ss_cold, and ``signoff sim ... cmp_offset`` gave the
-results below.
+settles a gate within 0.03 mV of a 0.5 V step by +21 ns. The same 1 kOhm and 1 pF copy
+gave comparator 1 within 3.3 mV at tt and 5.0 mV at ss_cold.
 
 The ``flash`` bench then found stage-2 comparator 1 deciding high at ss_cold with -62,
 -50 and -35 mV on its held gates (``signoff sim ... flash --corner ss_cold``, started
@@ -586,6 +585,15 @@ at the clock edge by 50 to 100 mV, more where the gate was higher, and the drain
 took the difference before the pairs drew. Without them the same copy decided every
 one of those inputs right. The kick that they were there to cancel no longer leaves
 the comparator, so D1 to D4 are taken out.
+
+The CI run on a clean clone of commit 24186ef (started Wed Dec 23 23:40:11 UTC 2026)
+then gave the ramp 0 LSB at all four corners, the in-situ outer threshold error
+(``flash_threshold``) -4.47, -2.37, 2.98 and -12.29 mV at tt, ss_cold, ss_hot and ff_hot,
+the m = 13 threshold error of ``cmp_offset`` 0.56 mV at worst, the tap kick 1.66 mV at
+worst and the comparator offset -7.26 and 7.36 mV at 3 sigma over 30 samples at tt. At
+ff_hot the signal gates still sit 11.7 mV below the reference gates at the first
+decisions of the ``flash`` bench (``flash_common_mode``, design review case 28), and
+that is most of the -12.29 mV there.
 
 36. OTA input reset that does not conduct at a 0.9 V common mode
 ================================================================
