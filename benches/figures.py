@@ -88,17 +88,22 @@ def crossings(times, values, threshold, rising):
     return found
 
 
+def boosted_falls(columns, name):
+    """Falls of a boosted gate line through half of its high level."""
+    times, gate = columns["time"], columns[name]
+    ordered = sorted(gate)
+    high = ordered[int(0.9 * (len(ordered) - 1))]
+    if high <= 0:
+        raise DataError("%s never rises" % name)
+    return crossings(times, gate, high / 2, rising=False)
+
+
 def switch_openings(columns, edges):
     """Opening of the shared bottom-plate switch after each edge, or None.
 
     The gate is boosted above vdd, so it is taken as open where it falls
     through half of its high level."""
-    times, gate = columns["time"], columns["ps_bst"]
-    ordered = sorted(gate)
-    high = ordered[int(0.9 * (len(ordered) - 1))]
-    if high <= 0:
-        raise DataError("ps_bst never rises")
-    falls = crossings(times, gate, high / 2, rising=False)
+    falls = boosted_falls(columns, "ps_bst")
     openings = []
     for edge in edges:
         found = [t for t in falls if edge <= t < edge + OPENING_WINDOW]
@@ -286,20 +291,25 @@ def worst_signed(values):
     return max(values, key=abs)
 
 
-def flash_threshold(columns, name, signal, window, decisions, vdd):
-    """In-situ threshold of one comparator against its own reference, in V.
-
-    Each decision counts where the comparator's input minus its reference,
-    both taken when the track switches open, lies inside the window. The
-    threshold is the middle between the largest input that gave a low
-    output and the smallest that gave a high one."""
+def window_decisions(columns, name, signal, window, decisions):
+    """(input minus reference, decision time) of each decision of one comparator
+    whose input and reference, both taken when the track switches open, lie
+    inside the window."""
     times = columns["time"]
-    lows, highs = [], []
     for opened, decided in decisions:
         offset = (value_at(times, columns[signal], opened)
                   - value_at(times, columns["ref_" + name], opened))
-        if abs(offset) > window:
-            continue
+        if abs(offset) <= window:
+            yield offset, decided
+
+
+def flash_threshold(columns, name, signal, window, decisions, vdd):
+    """In-situ threshold of one comparator against its own reference, in V:
+    the middle between the largest input that gave a low output and the
+    smallest that gave a high one."""
+    times = columns["time"]
+    lows, highs = [], []
+    for offset, decided in window_decisions(columns, name, signal, window, decisions):
         if value_at(times, columns["out_" + name], decided + DECISION_DELAY) > vdd / 2:
             highs.append(offset)
         else:
@@ -319,11 +329,7 @@ def flash_figures(columns, vdd):
         if name not in columns:
             raise DataError("no vector %s" % name)
     times = columns["time"]
-    ordered = sorted(columns["fl_bst"])
-    high = ordered[int(0.9 * (len(ordered) - 1))]
-    if high <= 0:
-        raise DataError("fl_bst never rises")
-    openings = crossings(times, columns["fl_bst"], high / 2, rising=False)
+    openings = boosted_falls(columns, "fl_bst")
     if not openings:
         raise DataError("the track switches never open")
     decisions = []
@@ -341,11 +347,8 @@ def flash_figures(columns, vdd):
     errors, common = [], []
     for name, signal, window in FLASH_COMPARATORS:
         errors.append(flash_threshold(columns, name, signal, window, decisions, vdd))
-        for opened, decided in decisions:
-            offset = (value_at(times, columns[signal], opened)
-                      - value_at(times, columns["ref_" + name], opened))
-            if abs(offset) <= window:
-                common.append(value_at(times, columns["cm_" + name], decided))
+        common += [value_at(times, columns["cm_" + name], decided)
+                   for _, decided in window_decisions(columns, name, signal, window, decisions)]
     result = {"threshold_error_mv": round(worst_signed(errors) * 1e3, 3),
               "cm_at_decision_mv": round(worst_signed(common) * 1e3, 3)}
     for (name, _, _), error in zip(FLASH_COMPARATORS, errors):
