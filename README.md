@@ -52,8 +52,10 @@ run's `build/signoff/rigpipe6/spec/values.csv`, and the wake times from its wake
 `post.log`. `sha_core` was simulated from its extracted layout in every bench that holds
 it, and every other block from its schematic. That run ended SIGNOFF FAIL for one reason
 only: the pending list still held the `ramp` row, which the run met at every corner.
-The row was then taken off the list, and nothing else that the run simulates has
-changed since. The worst corner is given unless the row names one.
+The row was then taken off the list. Since that run only documents, the pending list,
+the text of one size note in `comparator_track.sch` (the same netlist) and the structure
+of `benches/figures.py` have changed, and the figure script gives the same figures from
+that run's data. The worst corner is given unless the row names one.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
